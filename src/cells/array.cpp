@@ -1,0 +1,80 @@
+// Abutment array
+#include "cells/library.hpp"
+#include "cells/row.hpp"
+
+#include <map>
+#include <stdexcept>
+
+namespace gb::cells {
+
+namespace {
+
+// One letter a cell: i inv_1, m inv_1 mirrored, f fill_1, T tap_2. Odd rows are flipped, so
+// rows 0 and 1 share VPWR, 1 and 2 share VGND, 2 and 3 VPWR, and 3 and 4 VGND.
+const std::vector<std::string> kRows = {
+    "iimmifiTifTfm",   // inv pairs in every flip, inv fill inv, tap beside inv and fill
+    "iTimfififTiTfm",  // tap over an inv; taps one site off and level with row 0
+    "imTififiTifTfm",  // tap over an inv across VGND; taps one site off and level with row 1
+    "fiTimfiffTimffTf", // fill at both ends, tap beside the end fill; taps two and one off row 2
+    "imiifiTifimm",    // tap two sites off row 3 across VGND
+};
+
+}  // namespace
+
+std::shared_ptr<Cell> abutmentArray() {
+    const std::map<char, std::shared_ptr<const Cell>> parts = {
+        {'i', inv1()}, {'m', nullptr}, {'f', fill1()}, {'T', tap2()}};
+    auto cell = std::make_shared<Cell>();
+    cell->name = "gbhv__abut_array";
+    cell->cellClass = CellClass::Block;
+
+    Coord rowWidth = -1;
+    for (size_t rowIndex = 0; rowIndex < kRows.size(); ++rowIndex) {
+        const bool flipped = rowIndex % 2 == 1;
+        const Coord base = Coord(rowIndex + (flipped ? 1 : 0)) * row::height;
+        Coord x = 0;
+        for (char letter : kRows[rowIndex]) {
+            auto part = parts.at(letter == 'm' ? 'i' : letter);
+            const Coord width = right(part->boundary);
+            const bool mirrored = letter == 'm';
+            Orientation orientation = flipped ? (mirrored ? Orientation::R180 : Orientation::MX)
+                                              : (mirrored ? Orientation::MY : Orientation::R0);
+            cell->place(part, Transform(orientation, mirrored ? x + width : x, base));
+            x += width;
+        }
+        if (rowWidth >= 0 && x != rowWidth)
+            throw std::logic_error("abutment array rows differ in length");
+        rowWidth = x;
+    }
+    const Coord height = Coord(kRows.size()) * row::height;
+    cell->boundary = box(0, 0, rowWidth, height);
+
+    // label every rail; the rails of one supply join above this array
+    for (size_t railIndex = 0; railIndex <= kRows.size(); ++railIndex) {
+        const Coord y = Coord(railIndex) * row::height;
+        Port& port = cell->port(railIndex % 2 == 0 ? "VGND" : "VPWR");
+        port.direction = PinDirection::Inout;
+        port.use = railIndex % 2 == 0 ? PinUse::Ground : PinUse::Power;
+        port.layer = "met1";
+        port.shapes.push_back(box(0, y - row::met1RailHalf, rowWidth, y + row::met1RailHalf));
+    }
+    return cell;
+}
+
+const std::vector<std::string>& cellNames() {
+    static const std::vector<std::string> names = {"gbhv__inv_1", "gbhv__tap_2", "gbhv__fill_1",
+                                                   "gbhv__abut_array"};
+    return names;
+}
+
+bool isRowCell(const std::string& name) { return name != "gbhv__abut_array"; }
+
+std::shared_ptr<Cell> build(const std::string& name) {
+    if (name == "gbhv__inv_1") return inv1();
+    if (name == "gbhv__tap_2") return tap2();
+    if (name == "gbhv__fill_1") return fill1();
+    if (name == "gbhv__abut_array") return abutmentArray();
+    throw std::invalid_argument("unknown cell " + name);
+}
+
+}  // namespace gb::cells

@@ -1,0 +1,104 @@
+// SKY130 layers and rules
+#pragma once
+
+#include "geometry/geometry.hpp"
+
+#include <string>
+#include <vector>
+
+namespace gb::sky130 {
+
+// GDS layers, named as in the kit's KLayout layer properties
+struct LayerInfo {
+    std::string name;
+    LayerKey key;
+};
+
+namespace layer {
+constexpr LayerKey nwell{64, 20};
+constexpr LayerKey nwellLabel{64, 5};
+constexpr LayerKey nwellPin{64, 16};
+constexpr LayerKey pwellLabel{64, 59};
+constexpr LayerKey pwellPin{122, 16};
+constexpr LayerKey diff{65, 20};
+constexpr LayerKey tap{65, 44};
+constexpr LayerKey poly{66, 20};
+constexpr LayerKey licon{66, 44};
+constexpr LayerKey npc{95, 20};
+constexpr LayerKey nsdm{93, 44};
+constexpr LayerKey psdm{94, 20};
+constexpr LayerKey hvi{75, 20};
+constexpr LayerKey hvntm{125, 20};
+constexpr LayerKey li1{67, 20};
+constexpr LayerKey li1Label{67, 5};
+constexpr LayerKey li1Pin{67, 16};
+constexpr LayerKey mcon{67, 44};
+constexpr LayerKey met1{68, 20};
+constexpr LayerKey met1Label{68, 5};
+constexpr LayerKey met1Pin{68, 16};
+constexpr LayerKey via{68, 44};
+constexpr LayerKey met2{69, 20};
+constexpr LayerKey met2Label{69, 5};
+constexpr LayerKey met2Pin{69, 16};
+constexpr LayerKey prBoundary{235, 4};
+}  // namespace layer
+
+// Every layer the generator draws, as name.purpose
+const std::vector<LayerInfo>& drawnLayers();
+
+// Routing layers by LEF name: drawing, pin and label purposes
+struct PinLayers {
+    LayerKey drawing;
+    LayerKey pin;
+    LayerKey label;
+};
+PinLayers pinLayers(const std::string& lefLayer);
+
+// Rule values in nm, named after the kit's rule numbers
+namespace rule {
+// diffusion and tap
+constexpr Coord mvDiffWidth = 290;            // difftap.14
+constexpr Coord tapWidth = 150;               // difftap.1
+constexpr Coord mvDiffSpace = 300;            // difftap.15a
+constexpr Coord diffTapSpace = 270;           // difftap.3
+constexpr Coord mvNDiffToPTap = 370;          // difftap.15b
+constexpr Coord mvNDiffToNwell = 340;         // difftap.9
+constexpr Coord nwellOverMvPDiff = 330;       // difftap.17
+constexpr Coord nwellOverMvNTap = 330;        // difftap.19
+constexpr Coord pTapToNwell = 130;            // difftap.11
+constexpr Coord tapMinArea = 70110;           // nsd.10b, psd.10b, in nm2 / 1000
+// poly
+constexpr Coord mvGateLength = 500;           // poly.13
+constexpr Coord polySpace = 210;              // poly.2
+constexpr Coord polyToDiff = 75;              // poly.4
+constexpr Coord diffOverGate = 250;           // poly.7
+constexpr Coord polyOverGate = 130;           // poly.8
+// licon
+constexpr Coord licon = 170;                  // licon.1
+constexpr Coord liconSpace = 170;             // licon.2
+constexpr Coord diffOverLicon = 40;           // licon.5a
+constexpr Coord diffOverLiconEnd = 60;        // licon.5c
+constexpr Coord tapOverLiconEnd = 120;        // licon.7
+constexpr Coord polyOverLicon = 50;           // licon.8
+constexpr Coord polyOverLiconEnd = 80;        // licon.8a
+constexpr Coord polyLiconToDiff = 190;        // licon.14
+constexpr Coord polyLiconToPDiff = 235;       // licon.9 with psd.5a
+constexpr Coord diffLiconToGate = 55;         // licon.11
+constexpr Coord npcOverLicon = 100;           // licon.15
+// li1 and mcon
+constexpr Coord liWidth = 170;                // li.1
+constexpr Coord liSpace = 170;                // li.3
+constexpr Coord liOverLiconEnd = 80;          // li.5
+constexpr Coord mcon = 170;                   // ct.1
+constexpr Coord met1OverMconEnd = 60;         // m1.5
+// markers
+constexpr Coord hvntmWidth = 700;             // hvntm.1
+constexpr Coord hvntmSpace = 700;             // hvntm.2
+constexpr Coord hvntmOverNDiff = 185;         // hvntm.3
+constexpr Coord hvntmToPTap = 185;            // hvntm.5
+constexpr Coord hvWellSpace = 2000;           // nwell.8
+constexpr Coord implantWidth = 380;           // nsd.1, psd.1
+constexpr Coord implantOverTap = 125;         // nsd.5, psd.5
+}  // namespace rule
+
+}  // namespace gb::sky130

@@ -1,0 +1,21 @@
+// Layout writers
+#pragma once
+
+#include "geometry/geometry.hpp"
+
+#include <string>
+
+namespace gb::writers {
+
+// GDSII stream of a cell and every cell below it; the same cell gives the same bytes
+std::string gdsStream(const Cell& top);
+void writeGds(const Cell& top, const std::string& path);
+
+// LEF abstract of a row cell, and the site that row cells sit on
+std::string lefMacro(const Cell& cell, const std::string& site);
+std::string lefSite(const std::string& site, Coord width, Coord height);
+
+// Writes text to path, or throws std::runtime_error naming the path
+void writeFile(const std::string& path, const std::string& text);
+
+}  // namespace gb::writers

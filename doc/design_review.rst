@@ -1,0 +1,81 @@
+Design review
+=============
+
+This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - An hvntm shape drawn around each N+ diffusion stops 0.005 um inside the cell edge. Abutted cells then leave gaps of 0.01 um (inv_1 beside inv_1), 0.49 um (inv_1, fill_1, inv_1) and 2(y - 0.185) um across a shared VGND rail, where y is the height of the lowest N+ diffusion. All are under the 0.7 um of hvntm.2, and only the KLayout deck reports them because Magic rebuilds hvntm.
+     - high
+     - Each row cell, fill_1 included, has one hvntm band from y = 0.35 um to 1.47 um, which is 0.185 um above the top of the N+ diffusion (0.535 to 1.285 um). The band runs 0.11 um past each side edge, so a lone fill_1 still has a 0.70 um band and the bands of neighbours overlap. gbhv__tap_2 has no band and is two sites wide.
+     - drc on the single cells and on gbhv__abut_array, and abutment. The fault hvntm_inside_cell (abutment) ends the band at the side edges. Run that way, abutment failed hvntm.1 on fill_1 between two taps and drc failed hvntm.1 in the array.
+   * - 2
+     - With the n-well stopped at the side edges, a cell at the end of a row has 0.19 um of well around its MV P diffusion and MV N-tap, against the 0.33 um of diff/tap.17 and diff/tap.19.
+     - high
+     - The n-well runs from y = 1.625 um to 4.37 um and 0.19 um past both side edges, and hvi covers it. Neighbours and rows that share VPWR merge their wells.
+     - drc on the single cells and on gbhv__abut_array. The fault well_inside_cell (drc) stops the well at the side edges. Run that way, Magic reported diff/tap.17 and diff/tap.19 in each cell.
+   * - 3
+     - ORFS with default settings runs remove_buffers in timing-driven placement, and its repair steps delete buffer instances and resize inverters. The routed block then no longer uses all the row cells.
+     - high
+     - The block sets GPL_TIMING_DRIVEN to 0 and applies set_dont_touch to every instance in PRE_FLOORPLAN_TCL.
+     - Not built yet: the routed block (issue 5), with a test that compares the routed instance list with the netlist, and the routed check of signoff.
+   * - 4
+     - A buffer path balanced for equal rise and fall at tt shows about +20 ps of duty-cycle distortion at sf and -20 ps at fs in a lumped probe, because the first inverter's switching point moves by about 127 mV between the skewed corners. The first sizing (pFET twice the nFET) gives over 50 ps at tt. Either way the 15 ps limit fails.
+     - medium
+     - The clock cells are sized for the smallest worst-case distortion over all five corners, on schematics, before clkbuf_8 is drawn. The limit stays, and a miss after three recorded attempts is listed.
+     - Not built yet: the five-corner schematic distortion study in doc/sizing.rst (inv_4 and clkbuf_8, issue 3), then the dcd spec rows with the macro's benches.
+   * - 5
+     - The planned stretch row for the quiet supply put ripple on VPWR. Because all final drivers sit on VPWR, skew moves the same with or without the split, even with the marker fault planted. A separate source on VPWRQ would drive about 29 A through the 12 mohm straps.
+     - medium
+     - VPWRQ is an internal net joined to VPWR at a star point beside the VPWR pin, and it has no LEF pin. The stretch row is dropped until a second layout with the branch stages on VPWR can be compared.
+     - Not built yet: LVS of the macro with VPWRQ as an internal net.
+   * - 6
+     - One 40 ns transient of a stand-in macro netlist (820 devices, lumped C) took 57 to 76 s. Five corners and 30 mismatch samples then cost about 2,600 s of one thread (22 minutes on 2 cores), which takes CI past its 60-minute budget.
+     - high
+     - The bench starts from the DC operating point and measures only the second clock period (about 15 ns). Characterisation drives one cell copy per load, so a 7 by 7 table costs 7 transients.
+     - The measured time of each CI step, given in the closing note of each issue. In this issue the gbhv signoff run took about 6 s. The macro bench time comes with the benches.
+   * - 7
+     - clkbuf_16, the macro with its supply split, the diode, two faults and two full verification passes do not fit one issue of three hours.
+     - medium
+     - The work is split into separate issues for clkbuf_16, for the macro with its split and the marker fault, and for the diode with its fault and the benches.
+     - No test applies. The split shows in the issue list.
+   * - 8
+     - One root that drives all branch inputs gives 1.85 to 1.91 ns of insertion delay at ss for 128 outputs in a lumped probe, over the 1500 ps limit, for the larger trees of the next release.
+     - medium
+     - No driver sees more than 8 inputs. A larger tree gets another buffered level, equal on all paths.
+     - Not built yet: a unit test of the generator's tree plan, with the macro.
+   * - 9
+     - The corner table claimed high and low R and C wiring corners, but the kit's res and cap settings move only device-model parameters and leave extracted capacitors at nominal.
+     - medium
+     - No wiring corner is claimed, and extraction is at nominal.
+     - The corner table in signoff/clkfan.limits.toml and signoff/gbhv.limits.toml, which gives process, supply and temperature only.
+   * - 10
+     - A C-only extraction, which the kit suggests for cells with diodes, leaves out the trunk's resistance, so the skew row cannot see it.
+     - medium
+     - The macro is extracted with "rc". If Magic fails on the diode, "c" is used, the fallback is written down, and an Elmore bound checked against one ngspice run covers the trunk.
+     - Not built yet: pex of the macro and the Elmore check, with the input diode and the benches.
+   * - 11
+     - The macro's rows 1 and 2 have n-wells on VPWRQ. When a VPWR row cell is placed against the macro at its tile edge, the two wells overlap by 0.38 um and join VPWR to VPWRQ without passing the star point. Any gap under 2.38 um also breaks the 2.0 um spacing between HV n-wells, and the macro is signed off alone, so no check reports it.
+     - high
+     - The macro's LEF boundary must lie at least 2.3 um outside its outermost n-wells on every side. DRC and LVS are run once with row cells placed against all four sides.
+     - Not built yet: the macro. The pending row gridbuffer:macro:gbhv__clkfan_16 stays open until then.
+   * - 12
+     - With hvntm bands that reach the VGND edge, two taps one site apart across a shared VGND rail leave band ends facing each other under 0.7 um apart. Drawn that way, gbhv__abut_array failed hvntm.2 at (9.84, 8.14), where the taps of rows 1 and 2 are one site apart, and hvntm.1 at (8.64, 16.28), where those of rows 3 and 4 are two sites apart.
+     - high
+     - The bands end 0.35 um short of the VGND edge and the N+ diffusion starts 0.535 um from it. The n-well edge moved to 1.625 um, 0.34 um above the top of the N+ diffusion.
+     - drc on gbhv__abut_array, whose rows put taps level, one site apart and two sites apart across both VGND and VPWR. The fault hvntm_to_vgnd_edge (drc) draws the bands to the VGND edge.
+   * - 13
+     - A tap cell with full-width psdm below the well edge and nsdm above it, the reverse of the logic cells, meets the same implant of each neighbour only at a corner. KLayout reported nsdm.1, nsdm.2, psdm.1 and psdm.2 (0.38 um spacing and width) for each cell placed beside a tap.
+     - high
+     - gbhv__tap_2 keeps a 0.38 um strip of the row implants along both rails and draws its opposite implant as an island around each tap (P-tap from y = 0.505 to 0.915 um, N-tap from 3.155 to 3.565 um). The islands stay at least 0.38 um from the well edge, so taps of neighbouring rows can be offset by any number of sites.
+     - drc on all cells and on gbhv__abut_array. The fault tap_implant_bands (drc).
+
+The split-transistor fault is a fault of the specification rather than a review case. The patch tests/faults/split_hv_transistor.patch moves the thick-oxide edge across the nFET gate of gbhv__inv_1, so part of the device extracts as a thin-oxide transistor, and lvs must fail on it.

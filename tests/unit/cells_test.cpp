@@ -1,0 +1,154 @@
+// Cell and row template tests
+#include "cells/library.hpp"
+#include "cells/row.hpp"
+
+#include <gtest/gtest.h>
+
+using namespace gb;
+namespace L = gb::sky130::layer;
+
+namespace {
+
+Region grown(const Region& region, Coord by) {
+    Region copy = region;
+    copy.bloat(by, by, by, by);
+    return copy;
+}
+
+Region meet(const Region& a, const Region& b) {
+    Region result;
+    result = a & b;
+    return result;
+}
+
+const Region& layerOf(const std::map<LayerKey, Region>& layers, LayerKey key) {
+    static const Region empty;
+    auto it = layers.find(key);
+    return it == layers.end() ? empty : it->second;
+}
+
+// A row of cells, each placed R0 or flipped about its own centre line
+std::map<LayerKey, Region> rowOf(const std::vector<std::shared_ptr<Cell>>& parts,
+                                 Orientation orientation, Coord base) {
+    Cell row;
+    row.name = "row";
+    Coord x = 0;
+    for (const auto& part : parts) {
+        row.place(part, Transform(orientation, x, base));
+        x += right(part->boundary);
+    }
+    return flatten(row);
+}
+
+}  // namespace
+
+TEST(Library, UnknownCellIsRefused) {
+    EXPECT_THROW(cells::build("nokit__inv_1"), std::invalid_argument);
+}
+
+TEST(Library, RowCellsSitOnTheSite) {
+    for (const std::string& name : cells::cellNames()) {
+        if (!cells::isRowCell(name)) continue;
+        SCOPED_TRACE(name);
+        auto cell = cells::build(name);
+        EXPECT_EQ(left(cell->boundary), 0);
+        EXPECT_EQ(bottom(cell->boundary), 0);
+        EXPECT_EQ(top(cell->boundary), cells::row::height);
+        EXPECT_EQ(right(cell->boundary) % cells::row::site, 0);
+    }
+}
+
+TEST(Library, EveryVertexOnTheGrid) {
+    for (const std::string& name : cells::cellNames()) {
+        SCOPED_TRACE(name);
+        for (const auto& [key, region] : flatten(*cells::build(name)))
+            for (const Polygon& polygon : polygons(region))
+                for (auto it = polygon.begin(); it != polygon.end(); ++it) {
+                    EXPECT_TRUE(onGrid(gtl::x(*it)));
+                    EXPECT_TRUE(onGrid(gtl::y(*it)));
+                }
+    }
+}
+
+TEST(Inverter, GateAreaIsDrawnSizing) {
+    auto inv = cells::inv1();
+    const Region gates = meet(*inv->find(L::poly), *inv->find(L::diff));
+    // 0.75 x 0.5 plus 1.5 x 0.5 um
+    EXPECT_EQ((long long)gtl::area(gates), 375000LL + 750000LL);
+    EXPECT_EQ(polygons(gates).size(), 2u);
+}
+
+TEST(Inverter, AreaMeetsThreeSites) {
+    auto inv = cells::inv1();
+    EXPECT_EQ(right(inv->boundary), 3 * cells::row::site);
+}
+
+TEST(RowTemplate, HvntmEnclosesEveryNDiffusion) {
+    for (const char* name : {"gbhv__inv_1", "gbhv__fill_1"}) {
+        SCOPED_TRACE(name);
+        auto cell = cells::build(name);
+        const Region nDiff = meet(layerOf(cell->layers, L::diff), layerOf(cell->layers, L::nsdm));
+        const Region missing = grown(nDiff, sky130::rule::hvntmOverNDiff) -
+                               layerOf(cell->layers, L::hvntm);
+        EXPECT_TRUE(missing.empty());
+    }
+}
+
+TEST(RowTemplate, HvntmBandsAcrossVgndKeepTheirSpacing) {
+    auto inv = cells::inv1();
+    const auto upper = rowOf({inv}, Orientation::R0, 0);
+    const auto lower = rowOf({inv}, Orientation::MX, 0);
+    const Coord half = sky130::rule::hvntmSpace / 2;
+    EXPECT_TRUE(meet(grown(layerOf(upper, L::hvntm), half - kGrid),
+                     grown(layerOf(lower, L::hvntm), half - kGrid)).empty());
+    EXPECT_FALSE(meet(grown(layerOf(upper, L::hvntm), half + kGrid),
+                      grown(layerOf(lower, L::hvntm), half + kGrid)).empty());
+}
+
+TEST(RowTemplate, LoneFillBandIsWideEnough) {
+    auto fill = cells::fill1();
+    for (const Rect& band : rectangles(*fill->find(L::hvntm)))
+        EXPECT_GE(right(band) - left(band), sky130::rule::hvntmWidth);
+}
+
+TEST(RowTemplate, TapKeepsClearOfNeighbourBands) {
+    const auto row = rowOf({cells::inv1(), cells::tap2(), cells::fill1()}, Orientation::R0, 0);
+    const Region pTap = meet(layerOf(row, L::tap), layerOf(row, L::psdm));
+    ASSERT_FALSE(pTap.empty());
+    EXPECT_TRUE(meet(grown(pTap, sky130::rule::hvntmToPTap), layerOf(row, L::hvntm)).empty());
+}
+
+TEST(RowTemplate, DiffusionKeepsOffSideEdges) {
+    for (const std::string& name : cells::cellNames()) {
+        if (!cells::isRowCell(name)) continue;
+        SCOPED_TRACE(name);
+        auto cell = cells::build(name);
+        Region active = layerOf(cell->layers, L::diff) | layerOf(cell->layers, L::tap);
+        Rect inner = box(cells::row::diffKeepout, -1000,
+                         right(cell->boundary) - cells::row::diffKeepout, 5000);
+        Region outside = active;
+        Region keep;
+        keep.insert(inner);
+        outside -= keep;
+        EXPECT_TRUE(outside.empty());
+    }
+}
+
+TEST(RowTemplate, WellsOfRowsThatShareVgndKeepHvSpacing) {
+    auto inv = cells::inv1();
+    const auto upper = rowOf({inv}, Orientation::R0, 0);
+    const auto lower = rowOf({inv}, Orientation::MX, 0);
+    const Coord half = sky130::rule::hvWellSpace / 2;
+    EXPECT_TRUE(meet(grown(layerOf(upper, L::nwell), half),
+                     grown(layerOf(lower, L::nwell), half)).empty());
+}
+
+TEST(Array, RowsAreEqualAndTiled) {
+    auto array = cells::abutmentArray();
+    const auto flat = flatten(*array);
+    const Region& boundaries = layerOf(flat, L::prBoundary);
+    // every placed boundary tiles the array exactly once
+    EXPECT_EQ((long long)gtl::area(boundaries),
+              (long long)(right(array->boundary)) * top(array->boundary));
+    EXPECT_EQ(rectangles(boundaries).size(), 1u);
+}

@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# GDS read-back test
+import os
+import subprocess
+import sys
+import tempfile
+
+import klayout.db as db
+
+DBU = 0.001
+CELLS = ["gbhv__inv_1", "gbhv__tap_2", "gbhv__fill_1", "gbhv__abut_array"]
+LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "nwell": (64, 20),
+          "boundary": (235, 4), "hvntm": (125, 20)}
+LABELS = {"gbhv__inv_1": {("A", 67, 5), ("Y", 67, 5), ("VGND", 68, 5), ("VPWR", 68, 5),
+                          ("VPB", 64, 5), ("VNB", 64, 59)},
+          "gbhv__tap_2": {("VGND", 68, 5), ("VPWR", 68, 5)},
+          "gbhv__fill_1": {("VGND", 68, 5), ("VPWR", 68, 5), ("VPB", 64, 5), ("VNB", 64, 59)}}
+failures = []
+
+
+def check(condition, message):
+    print(("pass " if condition else "FAIL ") + message)
+    if not condition:
+        failures.append(message)
+
+
+def region(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def area_um2(reg):
+    return reg.area() * DBU * DBU
+
+
+def main():
+    generator = sys.argv[1]
+    with tempfile.TemporaryDirectory() as out:
+        print("running", os.path.basename(generator), "cells")
+        subprocess.run([generator, "cells", out], check=True, stdout=subprocess.DEVNULL)
+        layouts = {}
+        for name in CELLS:
+            layout = db.Layout()
+            layout.read(os.path.join(out, "gds", name + ".gds"))
+            layouts[name] = layout
+            check(abs(layout.dbu - DBU) < 1e-12, f"{name}: database unit 1 nm")
+            check(layout.cell(name) is not None and layout.top_cell().name == name,
+                  f"{name}: one top cell of that name")
+
+    # labels sit on the kit's label layers
+    for name, expected in LABELS.items():
+        layout = layouts[name]
+        cell = layout.cell(name)
+        found = set()
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            for shape in cell.shapes(index).each(db.Shapes.STexts):
+                found.add((shape.text_string, info.layer, info.datatype))
+        check(found == expected, f"{name}: labels {sorted(found)}")
+
+    # inverter gates: 0.75 x 0.5 and 1.5 x 0.5 um
+    layout = layouts["gbhv__inv_1"]
+    cell = layout.cell("gbhv__inv_1")
+    gates = region(layout, cell, "poly") & region(layout, cell, "diff")
+    check(gates.count() == 2 and abs(area_um2(gates) - 1.125) < 1e-9,
+          f"gbhv__inv_1: two gates of 1.125 um2 in all, read {gates.count()} of {area_um2(gates):.4f}")
+    check(cell.bbox().width() * DBU >= 1.44, "gbhv__inv_1: three sites wide")
+
+    # array: placed boundaries tile it, and the gates are the schematic's 37 inverters
+    layout = layouts["gbhv__abut_array"]
+    cell = layout.cell("gbhv__abut_array")
+    boundaries = region(layout, cell, "boundary")
+    box = boundaries.bbox()
+    check(boundaries.count() == 1 and boundaries.area() == box.width() * box.height(),
+          f"gbhv__abut_array: cell boundaries tile a {box.width() * DBU:.2f} x {box.height() * DBU:.2f} um rectangle")
+    gates = region(layout, cell, "poly") & region(layout, cell, "diff")
+    check(gates.count() == 74, f"gbhv__abut_array: 74 gates, read {gates.count()}")
+    check(region(layout, cell, "tap").count() == 24, "gbhv__abut_array: 12 taps of two diffusions")
+    band_gaps = region(layout, cell, "hvntm").space_check(int(0.7 / DBU))
+    check(band_gaps.count() == 0, f"gbhv__abut_array: hvntm spacing of 0.7 um, {band_gaps.count()} closer")
+
+    if failures:
+        print(f"{len(failures)} read-back checks failed")
+        return 1
+    print("all read-back checks passed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -41,7 +41,7 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - One 40 ns transient of a stand-in macro netlist (820 devices, lumped C) took 57 to 76 s. Five corners and 30 mismatch samples then cost about 2,600 s of one thread (22 minutes on 2 cores), which takes CI past its 60-minute budget.
      - high
      - The bench starts from the DC operating point and measures only the second clock period (about 15 ns). Characterisation drives one cell copy per load, so a 7 by 7 table costs 7 transients.
-     - The measured time of each CI step, given in the closing note of each issue. In this issue the gbhv signoff run took about 6 s. The macro bench time comes with the benches.
+     - ``.ci/run`` prints the time of each step. On two cores, ``make test`` of a fresh clone took 241 s, of which 195 s were the five planted faults. The macro bench time comes with the benches.
    * - 7
      - clkbuf_16, the macro with its supply split, the diode, two faults and two full verification passes do not fit one issue of three hours.
      - medium

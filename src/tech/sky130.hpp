@@ -59,19 +59,10 @@ namespace rule {
 // diffusion and tap
 constexpr Coord mvDiffWidth = 290;            // difftap.14
 constexpr Coord tapWidth = 150;               // difftap.1
-constexpr Coord mvDiffSpace = 300;            // difftap.15a
-constexpr Coord diffTapSpace = 270;           // difftap.3
-constexpr Coord mvNDiffToPTap = 370;          // difftap.15b
 constexpr Coord mvNDiffToNwell = 340;         // difftap.9
 constexpr Coord nwellOverMvPDiff = 330;       // difftap.17
-constexpr Coord nwellOverMvNTap = 330;        // difftap.19
-constexpr Coord pTapToNwell = 130;            // difftap.11
-constexpr Coord tapMinArea = 70110;           // nsd.10b, psd.10b, in nm2 / 1000
 // poly
 constexpr Coord mvGateLength = 500;           // poly.13
-constexpr Coord polySpace = 210;              // poly.2
-constexpr Coord polyToDiff = 75;              // poly.4
-constexpr Coord diffOverGate = 250;           // poly.7
 constexpr Coord polyOverGate = 130;           // poly.8
 // licon
 constexpr Coord licon = 170;                  // licon.1
@@ -79,25 +70,21 @@ constexpr Coord liconSpace = 170;             // licon.2
 constexpr Coord diffOverLicon = 40;           // licon.5a
 constexpr Coord diffOverLiconEnd = 60;        // licon.5c
 constexpr Coord tapOverLiconEnd = 120;        // licon.7
-constexpr Coord polyOverLicon = 50;           // licon.8
 constexpr Coord polyOverLiconEnd = 80;        // licon.8a
 constexpr Coord polyLiconToDiff = 190;        // licon.14
 constexpr Coord polyLiconToPDiff = 235;       // licon.9 with psd.5a
 constexpr Coord diffLiconToGate = 55;         // licon.11
 constexpr Coord npcOverLicon = 100;           // licon.15
 // li1 and mcon
-constexpr Coord liWidth = 170;                // li.1
-constexpr Coord liSpace = 170;                // li.3
 constexpr Coord liOverLiconEnd = 80;          // li.5
 constexpr Coord mcon = 170;                   // ct.1
-constexpr Coord met1OverMconEnd = 60;         // m1.5
 // markers
 constexpr Coord hvntmWidth = 700;             // hvntm.1
 constexpr Coord hvntmSpace = 700;             // hvntm.2
 constexpr Coord hvntmOverNDiff = 185;         // hvntm.3
-constexpr Coord hvntmToPTap = 185;            // hvntm.5
+constexpr Coord hvntmToPTap = 185;            // hvntm.6a
 constexpr Coord hvWellSpace = 2000;           // nwell.8
-constexpr Coord implantWidth = 380;           // nsd.1, psd.1
+constexpr Coord implantWidth = 380;           // nsdm.1, nsdm.2, psdm.1, psdm.2
 constexpr Coord implantOverTap = 125;         // nsd.5, psd.5
 }  // namespace rule
 

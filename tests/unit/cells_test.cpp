@@ -40,6 +40,17 @@ std::map<LayerKey, Region> rowOf(const std::vector<std::shared_ptr<Cell>>& parts
     return flatten(row);
 }
 
+// A cell above VGND and its flipped copy below
+std::pair<std::map<LayerKey, Region>, std::map<LayerKey, Region>> rowsSharingVgnd(
+    const std::shared_ptr<Cell>& cell) {
+    return {rowOf({cell}, Orientation::R0, 0), rowOf({cell}, Orientation::MX, 0)};
+}
+
+// No shape of a comes closer than spacing to one of b, measured along x or y
+bool keepApart(const Region& a, const Region& b, Coord spacing) {
+    return meet(grown(a, spacing / 2), grown(b, spacing - spacing / 2)).empty();
+}
+
 }  // namespace
 
 TEST(Library, UnknownCellIsRefused) {
@@ -94,15 +105,12 @@ TEST(RowTemplate, HvntmEnclosesEveryNDiffusion) {
     }
 }
 
-TEST(RowTemplate, HvntmBandsAcrossVgndKeepTheirSpacing) {
-    auto inv = cells::inv1();
-    const auto upper = rowOf({inv}, Orientation::R0, 0);
-    const auto lower = rowOf({inv}, Orientation::MX, 0);
-    const Coord half = sky130::rule::hvntmSpace / 2;
-    EXPECT_TRUE(meet(grown(layerOf(upper, L::hvntm), half - kGrid),
-                     grown(layerOf(lower, L::hvntm), half - kGrid)).empty());
-    EXPECT_FALSE(meet(grown(layerOf(upper, L::hvntm), half + kGrid),
-                      grown(layerOf(lower, L::hvntm), half + kGrid)).empty());
+TEST(RowTemplate, HvntmBandsAcrossVgndAreExactlyTheirSpacingApart) {
+    const auto rows = rowsSharingVgnd(cells::inv1());
+    EXPECT_TRUE(keepApart(layerOf(rows.first, L::hvntm), layerOf(rows.second, L::hvntm),
+                          sky130::rule::hvntmSpace));
+    EXPECT_FALSE(keepApart(layerOf(rows.first, L::hvntm), layerOf(rows.second, L::hvntm),
+                           sky130::rule::hvntmSpace + 2 * kGrid));
 }
 
 TEST(RowTemplate, LoneFillBandIsWideEnough) {
@@ -135,12 +143,9 @@ TEST(RowTemplate, DiffusionKeepsOffSideEdges) {
 }
 
 TEST(RowTemplate, WellsOfRowsThatShareVgndKeepHvSpacing) {
-    auto inv = cells::inv1();
-    const auto upper = rowOf({inv}, Orientation::R0, 0);
-    const auto lower = rowOf({inv}, Orientation::MX, 0);
-    const Coord half = sky130::rule::hvWellSpace / 2;
-    EXPECT_TRUE(meet(grown(layerOf(upper, L::nwell), half),
-                     grown(layerOf(lower, L::nwell), half)).empty());
+    const auto rows = rowsSharingVgnd(cells::inv1());
+    EXPECT_TRUE(keepApart(layerOf(rows.first, L::nwell), layerOf(rows.second, L::nwell),
+                          sky130::rule::hvWellSpace));
 }
 
 TEST(Array, RowsAreEqualAndTiled) {

@@ -2,6 +2,7 @@
 #include "cells/library.hpp"
 #include "cells/row.hpp"
 
+#include <algorithm>
 #include <stdexcept>
 
 namespace gb::cells {
@@ -46,7 +47,9 @@ std::shared_ptr<Cell> inv1() {
 
     // input pin: the gate contact and two mcon access points on track y = 4
     const Coord pinTrackY = trackY(4);
-    const Rect inputPin = box(trackX(0) - R::mcon / 2, bottom(gateContact), trackX(1) + R::mcon / 2,
+    const Rect inputPin = box(trackX(0) - R::mcon / 2,
+                              std::min(bottom(gateContact), pinTrackY - R::mcon / 2),
+                              trackX(1) + R::mcon / 2,
                               std::max(top(gateContact), pinTrackY + R::mcon / 2));
     if (right(inputPin) - right(gateContact) < R::liOverLiconEnd)
         throw std::logic_error("inv_1 input pin does not cover its contact");

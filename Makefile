@@ -1,5 +1,4 @@
 # gridbuffer build
-PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 BUILD := build
 GENERATOR := $(BUILD)/gen/gridbuffer

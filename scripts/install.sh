@@ -10,7 +10,7 @@ if [ -n "$missing" ]; then
   echo "installing:$missing"
   [ "$(id -u)" -eq 0 ] || sudo=sudo
   $sudo apt-get update -qq
-  DEBIAN_FRONTEND=noninteractive $sudo apt-get install -y -qq $missing
+  $sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $missing
 else
   echo "packages present: $packages"
 fi

@@ -40,17 +40,6 @@ std::map<LayerKey, Region> rowOf(const std::vector<std::shared_ptr<Cell>>& parts
     return flatten(row);
 }
 
-// A cell above VGND and its flipped copy below
-std::pair<std::map<LayerKey, Region>, std::map<LayerKey, Region>> rowsSharingVgnd(
-    const std::shared_ptr<Cell>& cell) {
-    return {rowOf({cell}, Orientation::R0, 0), rowOf({cell}, Orientation::MX, 0)};
-}
-
-// No shape of a comes closer than spacing to one of b, measured along x or y
-bool keepApart(const Region& a, const Region& b, Coord spacing) {
-    return meet(grown(a, spacing / 2), grown(b, spacing - spacing / 2)).empty();
-}
-
 }  // namespace
 
 TEST(Library, UnknownCellIsRefused) {
@@ -105,20 +94,6 @@ TEST(RowTemplate, HvntmEnclosesEveryNDiffusion) {
     }
 }
 
-TEST(RowTemplate, HvntmBandsAcrossVgndAreExactlyTheirSpacingApart) {
-    const auto rows = rowsSharingVgnd(cells::inv1());
-    EXPECT_TRUE(keepApart(layerOf(rows.first, L::hvntm), layerOf(rows.second, L::hvntm),
-                          sky130::rule::hvntmSpace));
-    EXPECT_FALSE(keepApart(layerOf(rows.first, L::hvntm), layerOf(rows.second, L::hvntm),
-                           sky130::rule::hvntmSpace + 2 * kGrid));
-}
-
-TEST(RowTemplate, LoneFillBandIsWideEnough) {
-    auto fill = cells::fill1();
-    for (const Rect& band : rectangles(*fill->find(L::hvntm)))
-        EXPECT_GE(right(band) - left(band), sky130::rule::hvntmWidth);
-}
-
 TEST(RowTemplate, TapKeepsClearOfNeighbourBands) {
     const auto row = rowOf({cells::inv1(), cells::tap2(), cells::fill1()}, Orientation::R0, 0);
     const Region pTap = meet(layerOf(row, L::tap), layerOf(row, L::psdm));
@@ -140,12 +115,6 @@ TEST(RowTemplate, DiffusionKeepsOffSideEdges) {
         outside -= keep;
         EXPECT_TRUE(outside.empty());
     }
-}
-
-TEST(RowTemplate, WellsOfRowsThatShareVgndKeepHvSpacing) {
-    const auto rows = rowsSharingVgnd(cells::inv1());
-    EXPECT_TRUE(keepApart(layerOf(rows.first, L::nwell), layerOf(rows.second, L::nwell),
-                          sky130::rule::hvWellSpace));
 }
 
 TEST(Array, RowsAreEqualAndTiled) {

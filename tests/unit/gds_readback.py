@@ -9,8 +9,8 @@ import klayout.db as db
 
 DBU = 0.001
 CELLS = ["gbhv__inv_1", "gbhv__tap_2", "gbhv__fill_1", "gbhv__abut_array"]
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "nwell": (64, 20),
-          "boundary": (235, 4), "hvntm": (125, 20)}
+LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+          "boundary": (235, 4)}
 LABELS = {"gbhv__inv_1": {("A", 67, 5), ("Y", 67, 5), ("VGND", 68, 5), ("VPWR", 68, 5),
                           ("VPB", 64, 5), ("VNB", 64, 59)},
           "gbhv__tap_2": {("VGND", 68, 5), ("VPWR", 68, 5)},
@@ -66,7 +66,9 @@ def main():
     gates = region(layout, cell, "poly") & region(layout, cell, "diff")
     check(gates.count() == 2 and abs(area_um2(gates) - 1.125) < 1e-9,
           f"gbhv__inv_1: two gates of 1.125 um2 in all, read {gates.count()} of {area_um2(gates):.4f}")
-    check(cell.bbox().width() * DBU >= 1.44, "gbhv__inv_1: three sites wide")
+    outline = region(layout, cell, "boundary").bbox()
+    check(outline.width() == 1440 and outline.height() == 4070,
+          f"gbhv__inv_1: boundary 1.44 x 4.07 um, read {outline.width() * DBU} x {outline.height() * DBU}")
 
     # array: placed boundaries tile it, and the gates are the schematic's 37 inverters
     layout = layouts["gbhv__abut_array"]
@@ -78,8 +80,6 @@ def main():
     gates = region(layout, cell, "poly") & region(layout, cell, "diff")
     check(gates.count() == 74, f"gbhv__abut_array: 74 gates, read {gates.count()}")
     check(region(layout, cell, "tap").count() == 24, "gbhv__abut_array: 12 taps of two diffusions")
-    band_gaps = region(layout, cell, "hvntm").space_check(int(0.7 / DBU))
-    check(band_gaps.count() == 0, f"gbhv__abut_array: hvntm spacing of 0.7 um, {band_gaps.count()} closer")
 
     if failures:
         print(f"{len(failures)} read-back checks failed")

@@ -1,5 +1,5 @@
-* gbhv__abut_array: the row template's abutment cases in five rows
-* Only the inverters carry devices; the taps tie every well to VPWR and the
+* gbhv__abut_array: the row template's abutment cases in seven rows
+* Only the inverters and buffers carry devices; the taps tie every well to VPWR and the
 * substrate to VGND, and the fills hold no devices.
 .subckt gbhv__abut_array VGND VPWR
 * row 0: i i m m i f i T i f T f m
@@ -44,4 +44,13 @@ Xr4c7 a4_7 y4_7 VGND VGND VPWR VPWR gbhv__inv_1
 Xr4c9 a4_9 y4_9 VGND VGND VPWR VPWR gbhv__inv_1
 Xr4c10 a4_10 y4_10 VGND VGND VPWR VPWR gbhv__inv_1
 Xr4c11 a4_11 y4_11 VGND VGND VPWR VPWR gbhv__inv_1
+* row 5, flipped: v w T v f i f
+Xr5c0 a5_0 y5_0 VGND VGND VPWR VPWR gbhv__inv_4
+Xr5c1 a5_1 y5_1 VGND VGND VPWR VPWR gbhv__inv_4
+Xr5c3 a5_3 y5_3 VGND VGND VPWR VPWR gbhv__inv_4
+Xr5c5 a5_5 y5_5 VGND VGND VPWR VPWR gbhv__inv_1
+* row 6: c T i i f
+Xr6c0 a6_0 x6_0 VGND VGND VPWR VPWR gbhv__clkbuf_8
+Xr6c2 a6_2 y6_2 VGND VGND VPWR VPWR gbhv__inv_1
+Xr6c3 a6_3 y6_3 VGND VGND VPWR VPWR gbhv__inv_1
 .ends gbhv__abut_array

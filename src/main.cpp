@@ -33,14 +33,19 @@ int writeCells(const fs::path& out, std::vector<std::string> names) {
     // check every name before writing anything
     for (const std::string& name : names) gb::cells::build(name);
 
-    makeFolder(out / "gds");
-    makeFolder(out / "lef");
+    for (const char* folder : {"gds", "lef", "mag", "manifest"}) makeFolder(out / folder);
     gb::writers::writeFile((out / "lef" / "gbhv_site.lef").string(),
                            gb::writers::lefSite(kSite, gb::cells::row::site,
                                                 gb::cells::row::height));
     for (const std::string& name : names) {
         auto cell = gb::cells::build(name);
         gb::writers::writeGds(*cell, (out / "gds" / (name + ".gds")).string());
+        // a .mag names its children, so each child gets its own file
+        for (const gb::Cell* part : gb::hierarchy(*cell))
+            gb::writers::writeFile((out / "mag" / (part->name + ".mag")).string(),
+                                   gb::writers::magLayout(*part));
+        gb::writers::writeFile((out / "manifest" / (name + ".json")).string(),
+                               gb::writers::deviceManifest(*cell));
         if (gb::cells::isRowCell(name))
             gb::writers::writeFile((out / "lef" / (name + ".lef")).string(),
                                    gb::writers::lefMacro(*cell, kSite));

@@ -9,21 +9,34 @@ namespace gb::cells {
 
 namespace {
 
-// One letter a cell: i inv_1, m inv_1 mirrored, f fill_1, T tap_2. Odd rows are flipped, so
-// rows 0 and 1 share VPWR, 1 and 2 share VGND, 2 and 3 VPWR, and 3 and 4 VGND.
+// One letter a cell: i inv_1, m inv_1 mirrored, v inv_4, w inv_4 mirrored, c clkbuf_8,
+// d clkbuf_8 mirrored, f fill_1, T tap_2.
+// Odd rows are flipped, so rows 0 and 1 share VPWR, 1 and 2 VGND, 2 and 3 VPWR, 3 and 4 VGND,
+// 4 and 5 VPWR, and 5 and 6 VGND.
 const std::vector<std::string> kRows = {
     "iimmifiTifTfm",   // inv pairs in every flip, inv fill inv, tap beside inv and fill
     "iTimfififTiTfm",  // tap over an inv; taps one site off and level with row 0
     "imTififiTifTfm",  // tap over an inv across VGND; taps one site off and level with row 1
     "fiTimfiffTimffTf", // fill at both ends, tap beside the end fill; taps two and one off row 2
     "imiifiTifimm",    // tap two sites off row 3 across VGND
+    "vwTvfif",         // inv_4 in both flips, beside a tap, a fill and inv_1
+    "cTiif",           // clkbuf_8 at a row end and beside a tap, under inv_4 across VGND
 };
+
+struct Part {
+    char base;
+    bool mirrored;
+};
+
+const std::map<char, Part> kLetters = {
+    {'i', {'i', false}}, {'m', {'i', true}}, {'v', {'v', false}}, {'w', {'v', true}},
+    {'c', {'c', false}}, {'d', {'c', true}}, {'f', {'f', false}}, {'T', {'T', false}}};
 
 }  // namespace
 
 std::shared_ptr<Cell> abutmentArray() {
     const std::map<char, std::shared_ptr<const Cell>> parts = {
-        {'i', inv1()}, {'m', nullptr}, {'f', fill1()}, {'T', tap2()}};
+        {'i', inv1()}, {'v', inv4()}, {'c', clkbuf8()}, {'f', fill1()}, {'T', tap2()}};
     auto cell = std::make_shared<Cell>();
     cell->name = "gbhv__abut_array";
     cell->cellClass = CellClass::Block;
@@ -34,9 +47,10 @@ std::shared_ptr<Cell> abutmentArray() {
         const Coord base = Coord(rowIndex + (flipped ? 1 : 0)) * row::height;
         Coord x = 0;
         for (char letter : kRows[rowIndex]) {
-            auto part = parts.at(letter == 'm' ? 'i' : letter);
+            const Part& use = kLetters.at(letter);
+            auto part = parts.at(use.base);
             const Coord width = right(part->boundary);
-            const bool mirrored = letter == 'm';
+            const bool mirrored = use.mirrored;
             Orientation orientation = flipped ? (mirrored ? Orientation::R180 : Orientation::MX)
                                               : (mirrored ? Orientation::MY : Orientation::R0);
             cell->place(part, Transform(orientation, mirrored ? x + width : x, base));
@@ -62,8 +76,9 @@ std::shared_ptr<Cell> abutmentArray() {
 }
 
 const std::vector<std::string>& cellNames() {
-    static const std::vector<std::string> names = {"gbhv__inv_1", "gbhv__tap_2", "gbhv__fill_1",
-                                                   "gbhv__abut_array"};
+    static const std::vector<std::string> names = {"gbhv__inv_1",  "gbhv__inv_4",
+                                                   "gbhv__clkbuf_8", "gbhv__tap_2",
+                                                   "gbhv__fill_1", "gbhv__abut_array"};
     return names;
 }
 
@@ -71,6 +86,8 @@ bool isRowCell(const std::string& name) { return name != "gbhv__abut_array"; }
 
 std::shared_ptr<Cell> build(const std::string& name) {
     if (name == "gbhv__inv_1") return inv1();
+    if (name == "gbhv__inv_4") return inv4();
+    if (name == "gbhv__clkbuf_8") return clkbuf8();
     if (name == "gbhv__tap_2") return tap2();
     if (name == "gbhv__fill_1") return fill1();
     if (name == "gbhv__abut_array") return abutmentArray();

@@ -10,60 +10,158 @@ namespace gb::cells {
 namespace L = sky130::layer;
 namespace R = sky130::rule;
 
-std::shared_ptr<Cell> inv1() {
-    auto cell = std::make_shared<Cell>(rowCell("gbhv__inv_1", 3, RowKind::Logic));
+namespace {
+
+// Gate contact on the left end of a gate, in the row between the nFET and pFET zones
+Rect gateContactOn(const Rect& gate) {
+    const Coord contactTop = row::pDiffBottom - R::polyLiconToPDiff;
+    return box(left(gate) + R::polyOverLiconEnd, contactTop - R::licon,
+               left(gate) + R::polyOverLiconEnd + R::licon, contactTop);
+}
+
+// The li1 row through the gate contacts, wide enough for an mcon on track y = 4
+Coord contactRowBottom(const Rect& contact) {
+    return std::min(bottom(contact), trackY(4) - R::mcon / 2);
+}
+Coord contactRowTop(const Rect& contact) {
+    return std::max(top(contact), trackY(4) + R::mcon / 2);
+}
+
+struct PlacedStage {
+    MosLayout nmos;
+    MosLayout pmos;
+    Rect gateContact;
+    std::vector<Rect> drains;
+};
+
+}  // namespace
+
+std::shared_ptr<Cell> inverterChain(const std::string& name, const std::vector<Stage>& stages,
+                                    const std::string& output) {
+    if (stages.empty()) throw std::invalid_argument(name + " has no stages");
+
+    // size the cell: one diffusion per stage, left to right
+    Coord span = 0;
+    for (const Stage& stage : stages) {
+        MosSpec spec;
+        spec.fingers = stage.fingers;
+        span += mosWidth(spec);
+    }
+    span += Coord(stages.size() - 1) * R::mvDiffSpace;
+    const int sites = (span + 2 * row::diffKeepout + row::site - 1) / row::site;
+    auto cell = std::make_shared<Cell>(rowCell(name, sites, RowKind::Logic));
     const Coord width = right(cell->boundary);
+    Coord x = (width - span) / 2 / kGrid * kGrid;
+    if (x < row::diffKeepout) throw std::logic_error(name + " diffusion inside the keep-out");
 
     // place the transistors
-    MosSpec n{false, 1, 750, R::mvGateLength, 0, row::nDiffBottom};
-    MosSpec p{true, 1, 1500, R::mvGateLength, 0, row::pDiffBottom};
-    n.x = p.x = (width - mosWidth(n)) / 2 / kGrid * kGrid;
-    if (n.x < row::diffKeepout) throw std::logic_error("inv_1 diffusion inside the keep-out");
-    if (n.y + n.width > row::nDiffTop || p.y + p.width > row::pDiffTop)
-        throw std::logic_error("inv_1 devices leave their zones");
-    const MosLayout nmos = drawMos(*cell, n);
-    const MosLayout pmos = drawMos(*cell, p);
+    std::vector<PlacedStage> placed;
+    for (size_t index = 0; index < stages.size(); ++index) {
+        const Stage& stage = stages[index];
+        const std::string number = std::to_string(index + 1);
+        MosSpec n{"MN" + number, false, stage.fingers, stage.nWidth, R::mvGateLength, x,
+                  row::nDiffBottom};
+        MosSpec p{"MP" + number, true, stage.fingers, stage.pWidth, R::mvGateLength, x,
+                  row::pDiffBottom};
+        if (n.y + n.width > row::nDiffTop || p.y + p.width > row::pDiffTop)
+            throw std::logic_error(name + " devices leave their zones");
+        PlacedStage part;
+        part.nmos = drawMos(*cell, n);
+        part.pmos = drawMos(*cell, p);
+        placed.push_back(part);
+        x += mosWidth(n) + R::mvDiffSpace;
+    }
 
-    // route the supply rails to the sources
-    const Rect& nSource = nmos.straps.front();
-    const Rect& pSource = pmos.straps.front();
-    cell->add(L::li1, box(left(nSource), -row::liRailHalf, right(nSource), top(nSource)));
-    cell->add(L::li1, box(left(pSource), bottom(pSource), right(pSource),
-                          row::height + row::liRailHalf));
+    // route the supply rails to the sources, every other column from the left
+    for (const PlacedStage& part : placed) {
+        for (size_t column = 0; column < part.nmos.straps.size(); column += 2) {
+            const Rect& nSource = part.nmos.straps[column];
+            const Rect& pSource = part.pmos.straps[column];
+            cell->add(L::li1, box(left(nSource), -row::liRailHalf, right(nSource), top(nSource)));
+            cell->add(L::li1, box(left(pSource), bottom(pSource), right(pSource),
+                                  row::height + row::liRailHalf));
+        }
+    }
 
-    // route the gate: one poly line through both devices, contacted between them
-    const Rect& nGate = nmos.gates.front();
-    const Rect& pGate = pmos.gates.front();
-    cell->add(L::poly, box(left(nGate), bottom(nGate) - R::polyOverGate, right(pGate),
-                           top(pGate) + R::polyOverGate));
-    const Coord liconTop = row::pDiffBottom - R::polyLiconToPDiff;
-    const Rect gateContact = box(left(nGate) + R::polyOverLiconEnd, liconTop - R::licon,
-                                 left(nGate) + R::polyOverLiconEnd + R::licon, liconTop);
-    if (bottom(gateContact) < row::nDiffTop + R::polyLiconToDiff)
-        throw std::logic_error("inv_1 gate contact too close to the nFET");
-    cell->add(L::licon, gateContact);
-    cell->add(L::npc, box(left(gateContact) - R::npcOverLicon, bottom(gateContact) - R::npcOverLicon,
-                          right(gateContact) + R::npcOverLicon, top(gateContact) + R::npcOverLicon));
+    // route each gate: poly lines through both devices, joined and contacted between them
+    for (PlacedStage& part : placed) {
+        for (size_t finger = 0; finger < part.nmos.gates.size(); ++finger) {
+            const Rect& nGate = part.nmos.gates[finger];
+            const Rect& pGate = part.pmos.gates[finger];
+            cell->add(L::poly, box(left(nGate), bottom(nGate) - R::polyOverGate, right(pGate),
+                                   top(pGate) + R::polyOverGate));
+        }
+        const Rect contact = gateContactOn(part.nmos.gates.front());
+        if (bottom(contact) < top(part.nmos.diffusion) + R::polyLiconToDiff)
+            throw std::logic_error(name + " gate contact too close to the nFET");
+        if (part.nmos.gates.size() > 1) {
+            const Rect strap = box(left(part.nmos.gates.front()), bottom(contact) - R::polyOverLicon,
+                                   right(part.nmos.gates.back()), top(contact) + R::polyOverLicon);
+            if (bottom(strap) - top(part.nmos.diffusion) < R::polyToDiff ||
+                bottom(part.pmos.diffusion) - top(strap) < R::polyToDiff)
+                throw std::logic_error(name + " gate strap too close to a diffusion");
+            cell->add(L::poly, strap);
+        }
+        cell->add(L::licon, contact);
+        cell->add(L::npc, box(left(contact) - R::npcOverLicon, bottom(contact) - R::npcOverLicon,
+                              right(contact) + R::npcOverLicon, top(contact) + R::npcOverLicon));
+        part.gateContact = contact;
+    }
 
-    // input pin: the gate contact and two mcon access points on track y = 4
-    const Coord pinTrackY = trackY(4);
-    const Rect inputPin = box(trackX(0) - R::mcon / 2,
-                              std::min(bottom(gateContact), pinTrackY - R::mcon / 2),
-                              trackX(1) + R::mcon / 2,
-                              std::max(top(gateContact), pinTrackY + R::mcon / 2));
-    if (right(inputPin) - right(gateContact) < R::liOverLiconEnd)
-        throw std::logic_error("inv_1 input pin does not cover its contact");
-    addPin(*cell, "A", PinDirection::Input, PinUse::Signal, "li1", inputPin);
+    // input pin: the first gate contact and two mcon access points on track y = 4
+    const Rect& firstContact = placed.front().gateContact;
+    const Coord rowBottom = contactRowBottom(firstContact);
+    const Coord rowTop = contactRowTop(firstContact);
+    addPin(*cell, "A", PinDirection::Input, PinUse::Signal, "li1",
+           box(trackX(0) - R::mcon / 2, rowBottom,
+               std::max(trackX(1) + R::mcon / 2, right(firstContact) + R::liOverLiconEnd), rowTop));
 
-    // output pin: both drains, widened to reach the track at x = 1.2 um
-    const Rect& nDrain = nmos.straps.back();
-    const Rect& pDrain = pmos.straps.back();
-    const Rect outputPin = box(left(nDrain), bottom(nDrain),
-                               std::max(right(nDrain), trackX(2) + R::mcon / 2), top(pDrain));
-    addPin(*cell, "Y", PinDirection::Output, PinUse::Signal, "li1", outputPin);
+    // join the drains of each stage from the nFET to the pFET
+    for (PlacedStage& part : placed)
+        for (size_t column = 1; column < part.nmos.straps.size(); column += 2) {
+            const Rect& nDrain = part.nmos.straps[column];
+            const Rect& pDrain = part.pmos.straps[column];
+            part.drains.push_back(box(left(nDrain), bottom(nDrain), right(nDrain), top(pDrain)));
+        }
 
-    orderPorts(*cell, {"A", "Y", "VGND", "VNB", "VPB", "VPWR"});
+    // connect each stage's drains to the next gate contact along the contact row
+    for (size_t index = 0; index + 1 < placed.size(); ++index) {
+        const PlacedStage& part = placed[index];
+        for (const Rect& drain : part.drains) cell->add(L::li1, drain);
+        const Rect& next = placed[index + 1].gateContact;
+        cell->add(L::li1, box(left(part.drains.front()), rowBottom,
+                              right(next) + R::liOverLiconEnd, rowTop));
+    }
+
+    // output pin: the last stage's drains, joined along the contact row, or one drain
+    // widened to reach a second track
+    std::vector<Rect> outputShapes = placed.back().drains;
+    if (outputShapes.size() > 1) {
+        outputShapes.push_back(box(left(outputShapes.front()), rowBottom,
+                                   right(outputShapes.back()), rowTop));
+    } else {
+        Rect& drain = outputShapes.front();
+        int track = 0;
+        while (trackX(track) - R::mcon / 2 < left(drain)) ++track;
+        drain = box(left(drain), bottom(drain), std::max(right(drain), trackX(track) + R::mcon / 2),
+                    top(drain));
+        if (right(drain) > width - (trackX(0) - R::mcon / 2))
+            throw std::logic_error(name + " output pin too close to the edge");
+    }
+    for (const Rect& shape : outputShapes)
+        addPin(*cell, output, PinDirection::Output, PinUse::Signal, "li1", shape);
+
+    orderPorts(*cell, {"A", output, "VGND", "VNB", "VPB", "VPWR"});
     return cell;
+}
+
+std::shared_ptr<Cell> inv1() { return inverterChain("gbhv__inv_1", {{1, 750, 1500}}, "Y"); }
+
+std::shared_ptr<Cell> inv4() { return inverterChain("gbhv__inv_4", {{4, 750, 1500}}, "Y"); }
+
+std::shared_ptr<Cell> clkbuf8() {
+    // sized for the least duty-cycle distortion over five corners (doc/sizing.rst)
+    return inverterChain("gbhv__clkbuf_8", {{4, 420, 1500}, {8, 420, 1150}}, "X");
 }
 
 std::shared_ptr<Cell> tap2() {

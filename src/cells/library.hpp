@@ -9,7 +9,20 @@
 
 namespace gb::cells {
 
+// One inverting stage: its finger count and the width of one finger of each device, in nm
+struct Stage {
+    int fingers = 1;
+    Coord nWidth = 0;
+    Coord pWidth = 0;
+};
+
+// Inverters in a row, each driving the next; the first gate is A
+std::shared_ptr<Cell> inverterChain(const std::string& name, const std::vector<Stage>& stages,
+                                    const std::string& output);
+
 std::shared_ptr<Cell> inv1();
+std::shared_ptr<Cell> inv4();
+std::shared_ptr<Cell> clkbuf8();
 std::shared_ptr<Cell> tap2();
 std::shared_ptr<Cell> fill1();
 std::shared_ptr<Cell> abutmentArray();

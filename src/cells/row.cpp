@@ -125,6 +125,8 @@ MosLayout drawMos(Cell& cell, const MosSpec& spec) {
         throw std::invalid_argument("gate length under " + formatMicrons(R::mvGateLength) + " um");
     if (spec.width < R::mvDiffWidth)
         throw std::invalid_argument("width under " + formatMicrons(R::mvDiffWidth) + " um");
+    cell.devices.push_back(Device{spec.name, spec.pType ? sky130::device::pfet : sky130::device::nfet,
+                                  spec.width, spec.length, spec.fingers, 0, 0});
     MosLayout mos;
     mos.diffusion = box(spec.x, spec.y, spec.x + mosWidth(spec), spec.y + spec.width);
     cell.add(L::diff, mos.diffusion);

@@ -56,6 +56,7 @@ std::vector<Rect> contactColumn(Cell& cell, LayerKey cut, const Rect& region);
 
 // MOS with fingers that share diffusion
 struct MosSpec {
+    std::string name;
     bool pType = false;
     int fingers = 1;
     Coord width = 0;
@@ -72,6 +73,8 @@ struct MosLayout {
 };
 
 Coord mosWidth(const MosSpec& spec);
+
+// Draws the device and records it on the cell for the manifest
 MosLayout drawMos(Cell& cell, const MosSpec& spec);
 
 }  // namespace gb::cells

@@ -102,6 +102,18 @@ struct Instance {
 
 enum class CellClass { Core, WellTap, Spacer, Block };
 
+// A device as drawn, for the manifest: a MOS with its finger width, or a diode
+struct Device {
+    std::string name;
+    std::string kind;
+    Coord width = 0;
+    Coord length = 0;
+    int fingers = 0;
+    long long area = 0;
+    Coord perimeter = 0;
+    bool isDiode() const { return fingers == 0; }
+};
+
 struct Cell {
     std::string name;
     CellClass cellClass = CellClass::Core;
@@ -109,6 +121,7 @@ struct Cell {
     std::map<LayerKey, Region> layers;
     std::vector<Port> ports;
     std::vector<Instance> instances;
+    std::vector<Device> devices;
 
     void add(LayerKey key, const Rect& r);
     void add(LayerKey key, const Region& region);

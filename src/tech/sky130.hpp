@@ -3,6 +3,7 @@
 
 #include "geometry/geometry.hpp"
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -54,6 +55,27 @@ struct PinLayers {
 };
 PinLayers pinLayers(const std::string& lefLayer);
 
+// Magic types of the kit's technology file, from the drawn layers. Each contact type
+// comes with the cut rule that Magic's GDS output applies to it.
+struct MagicPaint {
+    std::string type;
+    Region shapes;
+};
+struct MagicCut {
+    Coord size;
+    Coord space;
+    Coord border;
+};
+std::vector<MagicPaint> magicPaint(const std::map<LayerKey, Region>& layers, const Region& pwell);
+const MagicCut* magicCut(const std::string& type);
+std::string magicLabelType(const std::string& lefLayer);
+
+// Device names of the kit's models
+namespace device {
+inline const std::string nfet = "sky130_fd_pr__nfet_g5v0d10v5";
+inline const std::string pfet = "sky130_fd_pr__pfet_g5v0d10v5";
+}  // namespace device
+
 // Rule values in nm, named after the kit's rule numbers
 namespace rule {
 // diffusion and tap
@@ -61,15 +83,18 @@ constexpr Coord mvDiffWidth = 290;            // difftap.14
 constexpr Coord tapWidth = 150;               // difftap.1
 constexpr Coord mvNDiffToNwell = 340;         // difftap.9
 constexpr Coord nwellOverMvPDiff = 330;       // difftap.17
+constexpr Coord mvDiffSpace = 300;            // difftap.15a
 // poly
 constexpr Coord mvGateLength = 500;           // poly.13
 constexpr Coord polyOverGate = 130;           // poly.8
+constexpr Coord polyToDiff = 75;              // poly.4
 // licon
 constexpr Coord licon = 170;                  // licon.1
 constexpr Coord liconSpace = 170;             // licon.2
 constexpr Coord diffOverLicon = 40;           // licon.5a
 constexpr Coord diffOverLiconEnd = 60;        // licon.5c
 constexpr Coord tapOverLiconEnd = 120;        // licon.7
+constexpr Coord polyOverLicon = 50;           // licon.8
 constexpr Coord polyOverLiconEnd = 80;        // licon.8a
 constexpr Coord polyLiconToDiff = 190;        // licon.14
 constexpr Coord polyLiconToPDiff = 235;       // licon.9 with psd.5a

@@ -83,8 +83,59 @@ TEST(Inverter, AreaMeetsThreeSites) {
     EXPECT_EQ(right(inv->boundary), 3 * cells::row::site);
 }
 
+TEST(Inverter, FingersShareOneDiffusionPerStage) {
+    auto inv = cells::inv4();
+    const Region gates = meet(*inv->find(L::poly), *inv->find(L::diff));
+    EXPECT_EQ(polygons(gates).size(), 8u);
+    EXPECT_EQ((long long)gtl::area(gates), 4 * (375000LL + 750000LL));
+    EXPECT_EQ(polygons(*inv->find(L::diff)).size(), 2u);
+    EXPECT_EQ(right(inv->boundary), 8 * cells::row::site);
+}
+
+TEST(Inverter, EachStageRecordsItsDevices) {
+    auto buffer = cells::inverterChain("gbhv__test", {{3, 700, 1450}, {8, 750, 1500}}, "X");
+    ASSERT_EQ(buffer->devices.size(), 4u);
+    EXPECT_EQ(buffer->devices[0].name, "MN1");
+    EXPECT_EQ(buffer->devices[0].kind, sky130::device::nfet);
+    EXPECT_EQ(buffer->devices[0].width, 700);
+    EXPECT_EQ(buffer->devices[0].fingers, 3);
+    EXPECT_EQ(buffer->devices[1].name, "MP1");
+    EXPECT_EQ(buffer->devices[1].width, 1450);
+    EXPECT_EQ(buffer->devices[3].name, "MP2");
+    EXPECT_EQ(buffer->devices[3].fingers, 8);
+    EXPECT_EQ(polygons(*buffer->find(L::diff)).size(), 4u);
+}
+
+TEST(Inverter, ChainRefusesDevicesOutsideTheirZones) {
+    EXPECT_THROW(cells::inverterChain("gbhv__test", {}, "Y"), std::invalid_argument);
+    EXPECT_NO_THROW(cells::inverterChain("gbhv__test", {{1, 750, 1500}}, "Y"));
+    EXPECT_THROW(cells::inverterChain("gbhv__test", {{1, 755, 1500}}, "Y"), std::logic_error);
+    EXPECT_THROW(cells::inverterChain("gbhv__test", {{1, 750, 1505}}, "Y"), std::logic_error);
+    EXPECT_THROW(cells::inverterChain("gbhv__test", {{1, 285, 1500}}, "Y"), std::invalid_argument);
+}
+
+TEST(Inverter, OutputPinCoversTwoAccessPoints) {
+    for (const std::string name : {"gbhv__inv_1", "gbhv__inv_4", "gbhv__clkbuf_8"}) {
+        SCOPED_TRACE(name);
+        auto cell = cells::build(name);
+        const Port* output = cell->findPort(name == "gbhv__clkbuf_8" ? "X" : "Y");
+        ASSERT_NE(output, nullptr);
+        int points = 0;
+        for (int column = 0; column * cells::row::site < right(cell->boundary); ++column)
+            for (int track = 0; track < 11; ++track) {
+                const Rect access = cells::mconAt(cells::trackX(column), cells::trackY(track));
+                for (const Rect& shape : output->shapes)
+                    if (gtl::contains(shape, access)) {
+                        ++points;
+                        break;
+                    }
+            }
+        EXPECT_GE(points, 2);
+    }
+}
+
 TEST(RowTemplate, HvntmEnclosesEveryNDiffusion) {
-    for (const char* name : {"gbhv__inv_1", "gbhv__fill_1"}) {
+    for (const char* name : {"gbhv__inv_1", "gbhv__inv_4", "gbhv__clkbuf_8", "gbhv__fill_1"}) {
         SCOPED_TRACE(name);
         auto cell = cells::build(name);
         const Region nDiff = meet(layerOf(cell->layers, L::diff), layerOf(cell->layers, L::nsdm));

@@ -12,12 +12,12 @@ fail() { echo "FAIL $1"; status=1; }
 "$generator" cells "$work/first" > /dev/null && "$generator" cells "$work/second" > /dev/null \
   || fail "generator runs"
 count=0
-for file in "$work"/first/gds/* "$work"/first/lef/*; do
+for file in "$work"/first/gds/* "$work"/first/lef/* "$work"/first/mag/* "$work"/first/manifest/*; do
   count=$((count + 1))
   other="$work/second/${file#"$work"/first/}"
   cmp -s "$file" "$other" || fail "byte-identical ${file#"$work"/first/}"
 done
-[ "$count" -ge 8 ] && pass "two runs byte-identical over $count files" || fail "too few files: $count"
+[ "$count" -ge 24 ] && pass "two runs byte-identical over $count files" || fail "too few files: $count"
 
 # unknown cell name
 if "$generator" cells "$work/third" nokit__inv_1 > "$work/out" 2> "$work/err"; then

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # GDS read-back test
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -8,7 +9,9 @@ import tempfile
 import klayout.db as db
 
 DBU = 0.001
-CELLS = ["gbhv__inv_1", "gbhv__tap_2", "gbhv__fill_1", "gbhv__abut_array"]
+CELLS = ["gbhv__inv_1", "gbhv__inv_4", "gbhv__clkbuf_8", "gbhv__tap_2", "gbhv__fill_1",
+         "gbhv__abut_array"]
+SCHEMATICS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "cells")
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
           "boundary": (235, 4)}
 LABELS = {"gbhv__inv_1": {("A", 67, 5), ("Y", 67, 5), ("VGND", 68, 5), ("VPWR", 68, 5),
@@ -29,6 +32,23 @@ def region(layout, cell, name):
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def schematic_fingers(name):
+    """Fingers in a hand-written schematic: m of each device, through its subcircuits."""
+    total = 0
+    with open(os.path.join(SCHEMATICS, name + ".spice")) as netlist:
+        for line in netlist:
+            words = line.split()
+            if not words or not words[0].upper().startswith("X"):
+                continue
+            model = [word for word in words if "=" not in word][-1]
+            if model.startswith("sky130_fd_pr__"):
+                found = re.search(r"\bm=(\d+)", line)
+                total += int(found.group(1)) if found else 1
+            else:
+                total += schematic_fingers(model)
+    return total
 
 
 def area_um2(reg):
@@ -70,16 +90,23 @@ def main():
     check(outline.width() == 1440 and outline.height() == 4070,
           f"gbhv__inv_1: boundary 1.44 x 4.07 um, read {outline.width() * DBU} x {outline.height() * DBU}")
 
-    # array: placed boundaries tile it, and the gates are the schematic's 37 inverters
+    # every gate of a cell is a finger of its schematic, counted by m
+    for name in ["gbhv__inv_1", "gbhv__inv_4", "gbhv__clkbuf_8", "gbhv__abut_array"]:
+        layout = layouts[name]
+        cell = layout.cell(name)
+        gates = region(layout, cell, "poly") & region(layout, cell, "diff")
+        expected = schematic_fingers(name)
+        check(gates.count() == expected,
+              f"{name}: {expected} gates as in the schematic, read {gates.count()}")
+
+    # array: placed boundaries tile it
     layout = layouts["gbhv__abut_array"]
     cell = layout.cell("gbhv__abut_array")
     boundaries = region(layout, cell, "boundary")
     box = boundaries.bbox()
     check(boundaries.count() == 1 and boundaries.area() == box.width() * box.height(),
           f"gbhv__abut_array: cell boundaries tile a {box.width() * DBU:.2f} x {box.height() * DBU:.2f} um rectangle")
-    gates = region(layout, cell, "poly") & region(layout, cell, "diff")
-    check(gates.count() == 74, f"gbhv__abut_array: 74 gates, read {gates.count()}")
-    check(region(layout, cell, "tap").count() == 24, "gbhv__abut_array: 12 taps of two diffusions")
+    check(region(layout, cell, "tap").count() == 28, "gbhv__abut_array: 14 taps of two diffusions")
 
     if failures:
         print(f"{len(failures)} read-back checks failed")

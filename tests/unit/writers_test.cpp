@@ -123,3 +123,88 @@ TEST(Lef, SiteSize) {
 TEST(Files, UnwritablePathThrows) {
     EXPECT_THROW(writers::writeFile("", "text"), std::runtime_error);
 }
+
+TEST(Mag, ContactColumnsBecomeOneRegion) {
+    const std::string mag = writers::magLayout(*cells::inv1());
+    EXPECT_EQ(mag.rfind("magic\ntech sky130A\nmagscale 1 2\n", 0), 0u);
+    // two licon cuts 0.34 um apart from y = 0.655 um, in 5 nm units
+    EXPECT_NE(mag.find("<< mvndiffc >>\nrect 49 131 83 233\n"), std::string::npos);
+    // rail mcons are 0.48 um apart, off Magic's pitch, so each keeps its own region
+    EXPECT_NE(mag.find("<< viali >>\nrect 31 -17 65 17\nrect 31 797 65 831\nrect 127 -17 161 17\n"),
+              std::string::npos);
+    EXPECT_NE(mag.find("<< mvnmos >>\nrect 94 107 194 257\n"), std::string::npos);
+    EXPECT_NE(mag.find("<< mvpmos >>\nrect 94 391 194 691\n"), std::string::npos);
+}
+
+TEST(Mag, PortsKeepTheirOrderAndUse) {
+    const std::string mag = writers::magLayout(*cells::inv1());
+    EXPECT_NE(mag.find(" 0 A\nport 1 nsew signal input\n"), std::string::npos);
+    EXPECT_NE(mag.find(" 0 Y\nport 2 nsew signal output\n"), std::string::npos);
+    EXPECT_NE(mag.find("rlabel metal1 s 0 -48 288 48 0 VGND\nport 3 nsew ground bidirectional abutment\n"),
+              std::string::npos);
+    EXPECT_NE(mag.find("rlabel pwell s 0 0 288 325 0 VNB\nport 4 nsew ground bidirectional\n"),
+              std::string::npos);
+    EXPECT_NE(mag.find("string FIXED_BBOX 0 0 288 814\n"), std::string::npos);
+}
+
+TEST(Mag, ArrayUsesItsParts) {
+    const std::string mag = writers::magLayout(*cells::abutmentArray());
+    EXPECT_NE(mag.find("use gbhv__inv_1  gbhv__inv_1_0\n"), std::string::npos);
+    // row 1 is flipped about the x axis and sits on y = 2 x 4.07 um
+    EXPECT_NE(mag.find("transform 1 0 0 0 -1 1628\n"), std::string::npos);
+    EXPECT_EQ(mag.find("<< metal1 >>"), std::string::npos);
+}
+
+TEST(Mag, SameCellSameBytes) {
+    for (const std::string& name : cells::cellNames())
+        EXPECT_EQ(writers::magLayout(*cells::build(name)), writers::magLayout(*cells::build(name)));
+}
+
+TEST(Mag, DiffusionWithoutImplantIsRefused) {
+    Cell cell;
+    cell.name = "bare";
+    cell.boundary = box(0, 0, 1000, 1000);
+    cell.add(sky130::layer::diff, box(0, 0, 500, 500));
+    EXPECT_THROW(writers::magLayout(cell), std::logic_error);
+    cell.add(sky130::layer::nsdm, box(0, 0, 500, 500));
+    cell.add(sky130::layer::psdm, box(0, 0, 500, 500));
+    EXPECT_THROW(writers::magLayout(cell), std::logic_error);
+}
+
+TEST(Mag, ThinOxideGetsThinTypes) {
+    Cell cell;
+    cell.name = "thin";
+    cell.boundary = box(0, 0, 1000, 1000);
+    cell.add(sky130::layer::diff, box(0, 0, 1000, 500));
+    cell.add(sky130::layer::poly, box(400, -200, 600, 700));
+    cell.add(sky130::layer::nsdm, box(0, -200, 1000, 700));
+    cell.add(sky130::layer::hvi, box(0, -200, 500, 700));
+    const std::string mag = writers::magLayout(cell);
+    EXPECT_NE(mag.find("<< mvnmos >>\nrect 80 0 100 100\n"), std::string::npos);
+    EXPECT_NE(mag.find("<< nmos >>\nrect 100 0 120 100\n"), std::string::npos);
+}
+
+TEST(Manifest, ListsEveryFinger) {
+    const std::string json = writers::deviceManifest(*cells::inv4());
+    EXPECT_NE(json.find("\"cell\": \"gbhv__inv_4\""), std::string::npos);
+    EXPECT_NE(json.find("{\"name\": \"MN1\", \"kind\": \"sky130_fd_pr__nfet_g5v0d10v5\", "
+                        "\"w_um\": 0.750, \"l_um\": 0.500, \"fingers\": 4}"),
+              std::string::npos);
+    EXPECT_NE(json.find("\"MP1\", \"kind\": \"sky130_fd_pr__pfet_g5v0d10v5\", \"w_um\": 1.500"),
+              std::string::npos);
+}
+
+TEST(Manifest, ArrayNamesEachInstance) {
+    const std::string json = writers::deviceManifest(*cells::abutmentArray());
+    EXPECT_NE(json.find("\"I0/MN1\""), std::string::npos);
+    EXPECT_EQ(writers::deviceManifest(*cells::tap2()).find("\"devices\": []"), 
+              writers::deviceManifest(*cells::tap2()).find("\"devices\""));
+}
+
+TEST(Manifest, DiodeGivesAreaAndPerimeter) {
+    Cell cell;
+    cell.name = "diode";
+    cell.devices.push_back(Device{"D1", "sky130_fd_pr__diode_pw2nd_11v0", 0, 0, 0, 450000, 2700});
+    const std::string json = writers::deviceManifest(cell);
+    EXPECT_NE(json.find("\"area_um2\": 0.450000, \"perimeter_um\": 2.700"), std::string::npos);
+}

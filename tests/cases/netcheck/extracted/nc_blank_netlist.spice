@@ -1,0 +1,3 @@
+* nc_blank_netlist, extracted by Magic
+
+

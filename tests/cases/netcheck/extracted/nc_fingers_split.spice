@@ -1,0 +1,13 @@
+* nc_fingers_split, extracted by Magic
+.subckt nc_fingers_split A Y VGND VNB VPB VPWR
+X0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.3975 pd=3.53 as=0.3975 ps=3.53 w=1.5 l=0.5
+X1 VPWR A Y VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.3975 pd=3.53 as=0.3975 ps=3.53 w=1.5 l=0.5
+X2 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.3975 pd=3.53 as=0.3975 ps=3.53 w=1.5 l=0.5
+X3 VPWR A Y VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.3975 pd=3.53 as=0.3975 ps=3.53 w=1.5 l=0.5
+X4 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 ad=0.19875 pd=2.03 as=0.19875 ps=2.03 w=0.75 l=0.5
+X5 VGND A Y VNB sky130_fd_pr__nfet_g5v0d10v5 ad=0.19875 pd=2.03 as=0.19875 ps=2.03 w=0.75 l=0.5
+X6 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 ad=0.19875 pd=2.03 as=0.19875 ps=2.03 w=0.75 l=0.5
+X7 VGND A Y VNB sky130_fd_pr__nfet_g5v0d10v5 ad=0.1325 pd=1.53 as=0.1325 ps=1.53 w=0.5 l=0.5
+X8 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06625 pd=1.03 as=0.06625 ps=1.03 w=0.25 l=0.5
+Cw0 A VGND 7.146e-17
+.ends nc_fingers_split

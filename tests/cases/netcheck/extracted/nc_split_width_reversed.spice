@@ -1,0 +1,9 @@
+* nc_split_width_reversed, extracted by Magic
+.subckt nc_split_width_reversed A Y VGND VNB VPB VPWR
+X0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.3975 pd=3.53 as=0.3975 ps=3.53 w=1.5 l=0.5
+X1 VGND A Y VNB sky130_fd_pr__nfet_01v8 ad=0.06625 pd=1.03 as=0.06625 ps=1.03 w=0.25 l=0.5
+X2 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 ad=0.1325 pd=1.53 as=0.1325 ps=1.53 w=0.5 l=0.5
+Cw0 A VGND 7.146e-17
+Cw1 A Y 8.127e-17
+Cw2 VNB VPB 5.9951e-16
+.ends nc_split_width_reversed

@@ -1,0 +1,187 @@
+"""Extracted-netlist check tests"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+SCRIPT = ROOT / "char" / "netcheck.py"
+CASES = ROOT / "tests" / "cases" / "netcheck"
+
+
+def run(*cells):
+    return subprocess.run([sys.executable, str(SCRIPT), "--manifests", str(CASES / "manifest"),
+                           "--netlists", str(CASES / "extracted"), *cells],
+                          capture_output=True, text=True, timeout=60)
+
+
+def faults(result, cell):
+    prefix = f"FAIL  {cell}: "
+    return [line[len(prefix):] for line in result.stdout.splitlines() if line.startswith(prefix)]
+
+
+def masked(lines):
+    """Faults with the netlist's own device names taken out, which follow the order of its lines."""
+    return sorted(re.sub(r"\bX\d+\b", "X", line) for line in lines)
+
+
+PASSING = [
+    "nc_inverter",
+    "nc_length_0500",
+    "nc_diode_scaled",
+    "nc_diode_pj",
+    "nc_diode_area_0099",
+    "nc_diode_perimeter_0099",
+    "nc_diode_pair_12",
+    "nc_diode_pair_21",
+    "nc_fingers_4",
+    "nc_fingers_m4",
+    "nc_rc_inverter",
+    "nc_continued",
+    "nc_upper_case",
+    "nc_no_devices",
+    "nc_array",
+]
+
+FAILING = {
+    # drawn length and device kind
+    "nc_length_0495": ["MN1", "l=0.495), l under 0.5 um", "X1", "has l=0.495 um, under 0.5 um"],
+    "nc_length_0495_drawn_0500": ["X1", "has l=0.495 um, under 0.5 um", "MN1 (sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5) is drawn"],
+    "nc_length_04999": ["has l=0.4999 um, under 0.5 um"],
+    "nc_thin_pfet": ["X0 (sky130_fd_pr__pfet_01v8 w=1.5 l=0.5) is not a g5v0d10v5 device", "MP1"],
+    "nc_thin_manifest": ["manifest lists MN1 (sky130_fd_pr__nfet_01v8", "X1 (sky130_fd_pr__nfet_01v8"],
+
+    # diode area and perimeter
+    "nc_diode_unscaled": ["diode D1", "X2", "area=4.347e-13", "perimeter=2.64e-06", "area=0.4347 um2", "perimeter=2.64 um"],
+    "nc_diode_picometre": ["diode D1", "X2", "area=4.347e+11", "perimeter=2.64e+06", "area=0.4347 um2", "perimeter=2.64 um"],
+    "nc_diode_area_0101": ["diode D1", "area=1.0101", "area=1 um2"],
+    "nc_diode_perimeter_0101": ["diode D1", "perimeter=3.9596", "perimeter=4 um"],
+    "nc_diode_missing": ["diode D1", "missing from the netlist"],
+    "nc_diode_extra": ["diode X2", "not in the manifest"],
+
+    # split transistors
+    "nc_split_width": ["MN1", "split across its width", "nfet_01v8 w=0.25 l=0.5 on Y A VGND VNB", "nfet_g5v0d10v5 w=0.5 l=0.5 on Y A VGND VNB"],
+    "nc_split_width_reversed": ["MN1", "split across its width", "nfet_01v8 w=0.25 l=0.5 on VGND A Y VNB", "nfet_g5v0d10v5 w=0.5"],
+    "nc_split_rc": ["MN1", "split across its width", "nfet_01v8 w=0.25 l=0.5 on Y A VGND VNB", "nfet_g5v0d10v5 w=0.5 l=0.5 on Y A VGND VNB"],
+    "nc_split_rc_underscore": ["I1/MN1", "split across its width", "w=0.25 l=0.5 on Y mid_ VGND VGND", "w=0.5 l=0.5 on Y mid_ VGND VGND"],
+    "nc_split_length": ["MN1", "split along its length", "l=0.25 on Y A Y VNB", "l=0.25 on VGND A VGND VNB"],
+    "nc_fingers_split": ["MN1", "split across its width", "X8 (sky130_fd_pr__nfet_01v8 w=0.25"],
+    "nc_not_split": ["MN1", "it is missing from the netlist", "X1", "X2"],
+
+    # fingers and multipliers
+    "nc_fingers_3": ["MN1", "1 of its 4 fingers is missing"],
+    "nc_fingers_m3": ["MN1", "1 of its 4 fingers is missing"],
+    "nc_fingers_m5": ["X1", "m=5", "1 of its 5 units"],
+    "nc_fingers_m_fraction": ["X1 has m=3.5"],
+    "nc_no_devices_extra": ["X0 (sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5) is extracted, but not in the manifest"],
+
+    # missing, empty and garbled netlists
+    "nc_missing_netlist": ["no netlist", "nc_missing_netlist.spice"],
+    "nc_empty_netlist": ["nc_empty_netlist.spice is empty"],
+    "nc_blank_netlist": ["no .subckt nc_blank_netlist"],
+    "nc_other_subckt": ["no .subckt nc_other_subckt"],
+    "nc_no_ends": ["without .ends"],
+    "nc_garbled_value": ["line 4", "w=0.7.5, which is not a number"],
+    "nc_garbled_parameter": ["line 4", "cannot read the parameters of X1"],
+    "nc_no_length": ["line 4", "X1 has no l"],
+    "nc_no_model": ["line 4", "X1"],
+    "nc_source": ["V1 is no transistor"],
+    "nc_duplicate_name": ["second element named X0"],
+
+    # missing and garbled manifests
+    "nc_missing_manifest": ["no manifest", "nc_missing_manifest.json"],
+    "nc_manifest_not_json": ["is not JSON"],
+    "nc_manifest_list": ["not a JSON object"],
+    "nc_manifest_no_devices": ["lacks devices"],
+    "nc_manifest_no_fingers": ["MN1", "lacks fingers"],
+    "nc_manifest_zero_fingers": ["MN1", "not a positive number"],
+    "nc_manifest_text_width": ["MN1", "not a positive number"],
+    "nc_manifest_wrong_cell": ["is for cell 'gbhv__inv_1'"],
+}
+
+SWAPPED = ["nc_swap_np", "nc_swap_pn", "nc_swap_manifest_pn_np", "nc_swap_manifest_pn_pn"]
+
+
+@pytest.mark.parametrize("cell", PASSING)
+def test_passes(cell):
+    result = run(cell)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert f"PASS  {cell}: " in result.stdout
+    assert not faults(result, cell)
+
+
+@pytest.mark.parametrize("cell", sorted(FAILING))
+def test_fails(cell):
+    result = run(cell)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert f"PASS  {cell}" not in result.stdout
+    text = "\n".join(faults(result, cell))
+    for words in FAILING[cell]:
+        assert words in text, f"{words!r} not in:\n{result.stdout}"
+
+
+def test_split_names_only_split():
+    assert not any("split" in line for line in faults(run("nc_not_split"), "nc_not_split"))
+
+
+@pytest.mark.parametrize("cell", SWAPPED)
+def test_swapped_widths_fail(cell):
+    result = run(cell)
+    assert result.returncode == 1
+    text = "\n".join(faults(result, cell))
+    for words in ("MN1 (sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5)", "MP1 (sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5)",
+                  "(sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5)", "(sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=0.5)"):
+        assert words in text, f"{words!r} not in:\n{result.stdout}"
+
+
+def test_swapped_widths_in_every_order_give_the_same_faults():
+    found = {cell: masked(faults(run(cell), cell)) for cell in SWAPPED}
+    assert len({tuple(lines) for lines in found.values()}) == 1, found
+
+
+def test_split_pieces_in_both_orders_give_the_same_fault():
+    first, second = (faults(run(cell), cell) for cell in ("nc_split_width", "nc_split_width_reversed"))
+    assert len(first) == len(second) == 2
+    assert [re.sub(r" on [\w ]+\)", ")", line) for line in masked(first)] == \
+        [re.sub(r" on [\w ]+\)", ")", line) for line in masked(second)]
+
+
+def test_every_cell_must_pass():
+    result = run("nc_inverter", "nc_length_0495", "nc_fingers_4")
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("netcheck: 3 cells")
+    assert lines[-1] == "netcheck: 2 of 3 cells pass, 1 fail (2 faults)"
+
+
+def test_all_passing_exits_zero():
+    result = run(*PASSING)
+    assert result.returncode == 0, result.stdout
+    assert result.stdout.splitlines()[-1].startswith(f"netcheck: {len(PASSING)} of {len(PASSING)} cells pass, 0 fail")
+
+
+def test_every_case_is_listed():
+    listed = {*PASSING, *FAILING, *SWAPPED, "nc_split_five", "nc_hierarchical"}
+    found = {path.stem for folder in ("manifest", "extracted") for path in (CASES / folder).iterdir()}
+    assert found == listed
+
+
+def test_no_cell_named_is_an_error():
+    assert run().returncode != 0
+
+
+@pytest.mark.xfail(strict=True, reason="a finger split into more than four pieces is reported as missing, with the pieces as extra, not as split")
+def test_split_into_five_pieces_is_named_split():
+    assert any("split across its width" in line for line in faults(run("nc_split_five"), "nc_split_five"))
+
+
+def test_split_into_five_pieces_fails():
+    assert run("nc_split_five").returncode == 1
+
+
+@pytest.mark.xfail(strict=True, reason="only flat netlists are read, as signoff extract writes them; an instance of a subcircuit fails")
+def test_hierarchical_netlist_passes():
+    assert run("nc_hierarchical").returncode == 0

@@ -2,8 +2,9 @@
 JOBS ?= $(shell nproc)
 BUILD := build
 GENERATOR := $(BUILD)/gen/gridbuffer
+PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps generator cells lef unit test clean
+.PHONY: all deps generator cells lef unit pytest netcheck roundtrip test clean
 
 all: deps cells
 
@@ -17,7 +18,7 @@ generator:
 	  ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(BUILD)/gen/CMakeCache.txt; then \
 	  echo "removing a CMake build made for another folder"; rm -rf $(BUILD)/gen; fi
 	cmake -S . -B $(BUILD)/gen -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(BUILD)/gen -j $(JOBS)
+	cmake --build $(BUILD)/gen -j $(JOBS) --target gridbuffer
 
 cells: generator
 	$(GENERATOR) cells $(BUILD)
@@ -27,9 +28,24 @@ lef: cells
 	cp $(BUILD)/lef/*.lef lef/
 
 unit: generator
+	cmake --build $(BUILD)/gen -j $(JOBS)
 	cd $(BUILD)/gen && ctest --output-on-failure -j $(JOBS)
 
-test: all unit
+# tests of the project's own checks and measurements
+pytest: cells
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/char tests/roundtrip tests/sizing
+
+# extracted netlists against the generator's device manifests
+netcheck: cells
+	signoff extract signoff/gbhv.toml
+	$(PYTHON) char/netcheck.py --manifests $(BUILD)/manifest --netlists $(BUILD)/extracted \
+	  $$($(GENERATOR) list)
+
+# .mag views read by Magic against the GDS
+roundtrip: cells
+	$(PYTHON) tests/roundtrip/roundtrip.py --build $(BUILD) $$($(GENERATOR) list)
+
+test: all unit pytest netcheck roundtrip
 	@echo "== signoff run signoff/gbhv.toml"
 	@signoff run signoff/gbhv.toml; status=$$?; \
 	  echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
+This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, and rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - A buffer path balanced for equal rise and fall at tt shows about +20 ps of duty-cycle distortion at sf and -20 ps at fs in a lumped probe, because the first inverter's switching point moves by about 127 mV between the skewed corners. The first sizing (pFET twice the nFET) gives over 50 ps at tt. Either way the 15 ps limit fails.
      - medium
      - The clock cells are sized for the smallest worst-case distortion over all five corners, on schematics, before clkbuf_8 is drawn. The limit stays, and a miss after three recorded attempts is listed.
-     - Not built yet: the five-corner schematic distortion study in doc/sizing.rst (inv_4 and clkbuf_8, issue 3), then the dcd spec rows with the macro's benches.
+     - The five-corner schematic study in doc/sizing.rst. The first sizing gave 55.5 ps at tt and 76.6 ps at sf. The chosen sizing gives at most 4.2 ps at any corner (-4.2 ps at ss), from ``benches/sizing/sizing.py --only chosen``. Not built yet: the trim on the extracted path and the dcd spec rows, with the macro's benches.
    * - 5
      - The planned stretch row for the quiet supply put ripple on VPWR. Because all final drivers sit on VPWR, skew moves the same with or without the split, even with the marker fault planted. A separate source on VPWRQ would drive about 29 A through the 12 mohm straps.
      - medium
@@ -77,5 +77,22 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - high
      - gbhv__tap_2 keeps a 0.38 um strip of the row implants along both rails and draws its opposite implant as an island around each tap (P-tap from y = 0.505 to 0.915 um, N-tap from 3.155 to 3.565 um). The islands stay at least 0.38 um from the well edge, so taps of neighbouring rows can be offset by any number of sites.
      - drc on all cells and on gbhv__abut_array. The fault tap_implant_bands (drc).
+   * - 14
+     - A schematic probe of the root, branch and final path with the first sizing (first stages as inv_2 and inv_4, P/N ratio 2 in every stage) gave 54 ps of distortion at tt, 65 at ss, 41 at ff, 73 at sf and 35 at fs. 0.1 of P/N ratio in a first stage moved the typical figure by about 12 ps, so layout parasitics alone can undo a schematic optimum.
+     - high
+     - Every finger width is a parameter of the generator on the 5 nm grid. The ratios are chosen on schematics now and trimmed on the extracted path after the first layout of clkbuf_16.
+     - doc/sizing.rst, which ran the first sizing again (55.5, 67.6, 40.7, 76.6 and 34.2 ps) and shows how steep the optimum is: 0.05 um more on the output nFET of clkbuf_8 moves the typical figure by -30 ps. Not built yet: the trim on the extracted path.
+   * - 15
+     - The split-transistor fault splits the nFET of inv_1 along its length, not its width. Magic extracts an nfet_01v8 and an nfet_g5v0d10v5, each 0.75 by 0.25 um, one with both ends on Y and one with both on VGND. ``signoff extract`` writes no netlist for a cell that fails LVS, so the extracted-netlist check never sees the planted fault's netlist.
+     - low
+     - ``char/netcheck.py`` reports a split along the length as well as across the width. The case was taken from Magic's own netlist of the patched cell, with Magic's net labels replaced by the port names. LVS stays the check that catches the planted fault.
+     - pytest case nc_split_length in tests/char. The fault split_hv_transistor (lvs).
+   * - 16
+     - A diode's scale factors cannot be judged from Magic's raw output. Magic 8.3.629 wrote the diode of a kit cell as area=4.347e+11 and perim=2.64e+06 with the kit's technology file, and as area=0.4347 and perim=2.64 from a scratch copy without the factors. A fault planted in the technology file therefore says nothing about the netlist that is characterised.
+     - medium
+     - The extracted-netlist check reads only build/extracted/CELL.spice, the netlist that is characterised, and wants the area in um2 and the perimeter in um within 1%. The unscaled-diode fault is planted, as planned, by rewriting the diode lines of that netlist.
+     - pytest cases nc_diode_scaled and nc_diode_unscaled in tests/char. Not built yet: the diode and its fault.
 
 The split-transistor fault is a fault of the specification rather than a review case. The patch tests/faults/split_hv_transistor.patch moves the thick-oxide edge across the nFET gate of gbhv__inv_1, so part of the device extracts as a thin-oxide transistor, and lvs must fail on it.
+
+Two more faults guard the views that the generator writes beside the GDS. The patch tests/faults/mag_contact_pitch.patch joins contacts up to two pitches apart into one Magic contact region, so Magic fills each region with cuts at its own pitch and ``make roundtrip`` must report an mcon XOR. The patch tests/faults/manifest_total_width.patch writes a device's total width where the manifest gives the width of one finger, and ``make netcheck`` must report extracted devices that are not in the manifest.

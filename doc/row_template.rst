@@ -53,6 +53,34 @@ Template
      - met1 and met2 tracks at x = 0.24 + 0.48 k and y = 0.185 + 0.37 k
      -
 
+Inverters and buffers
+---------------------
+
+Every inverter and buffer is drawn by one builder, ``inverterChain`` in ``src/cells/leaf.cpp``, as a row of inverting stages from left to right. Each stage has its own nFET and pFET diffusion, 0.30 um from the next stage's (difftap.15a). The fingers of a device share their diffusion, and the nFET and pFET of a stage share their poly lines, so both have the same finger count. The finger width of each device is a parameter on the 5 nm grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - item
+     - value
+     - reason
+   * - contact columns
+     - source and drain alternate from a source at the left; every source is strapped to its rail in li1
+     - a stage with an even finger count has sources at both ends
+   * - nFET and pFET
+     - bottom edges at y = 0.535 and 1.955, so a narrower finger keeps its distance to the well
+     - the zones above
+   * - gate contact row
+     - one licon on the left end of each stage's first gate, y = 1.55 to 1.72; a poly strap from 1.50 to 1.77 joins the gates of a stage with several fingers
+     - 0.235 below the P diffusion (licon.9 with psd.5a), the strap 0.075 or more from both diffusions (poly.4)
+   * - li1 in the contact row
+     - y = 1.55 to 1.75, on track y = 1.665. It carries the input pin A at the left, a bar from each stage's drains to the next stage's gate contact, and a bar that joins the last stage's drains
+     - the sources leave the row free, because their straps run only towards the rails
+   * - output pin
+     - the last stage's drain straps, each from its nFET to its pFET, with the bar that joins them. A single drain is widened to the next track
+     - at least two access points
+
 Tap cell
 --------
 
@@ -81,7 +109,7 @@ Tap cell
 Proof
 -----
 
-All of the template is proven by ``signoff run signoff/gbhv.toml``. The drc check runs the kit's KLayout deck and Magic's full rules on each cell placed between taps, and on the abutment array. The abutment check places every pair of row cells in every flip, in rows that share either rail. Where a case needs more than a pair, the array ``gbhv__abut_array`` (five rows of 14.88 um, 37 inverters, 12 taps, 20 fills) holds it.
+All of the template is proven by ``signoff run signoff/gbhv.toml``. The drc check runs the kit's KLayout deck and Magic's full rules on each cell placed between taps, and on the abutment array. The abutment check places every pair of row cells in every flip, in rows that share either rail. Where a case needs more than a pair, the array ``gbhv__abut_array`` (seven rows of 14.88 um, with 40 inv_1, 3 inv_4, one clkbuf_8, 14 taps and 23 fills) holds it.
 
 .. list-table::
    :header-rows: 1
@@ -109,6 +137,10 @@ All of the template is proven by ``signoff run signoff/gbhv.toml``. The drc chec
      - rows 0 and 1 (VPWR), rows 1 and 2 (VGND), rows 2 and 3 (VPWR)
    * - taps two sites apart across a rail
      - rows 2 and 3 (VPWR), rows 3 and 4 (VGND)
+   * - inv_4 beside inv_4 mirrored, and beside a tap, a fill and inv_1
+     - row 5 (flipped)
+   * - clkbuf_8 at a row end and beside a tap, below inv_4 across VGND
+     - rows 5 and 6
 
 Four faults in ``tests/faults`` undo one template decision each, and the same run must fail on each of them.
 

@@ -15,9 +15,11 @@ else
   echo "packages present: $packages"
 fi
 
-# klayout module for the GDS read-back test
+# Python modules: klayout for GDS read-back and XOR, pytest for the checks' own tests
 python=${PYTHON_EXE:-python3}
-if ! "$python" -c "import klayout.db" 2> /dev/null; then
-  echo "installing the klayout module for $python"
-  "$python" -m pip install --quiet klayout
-fi
+for module in klayout pytest; do
+  if ! "$python" -c "import $module" 2> /dev/null; then
+    echo "installing the $module module for $python"
+    "$python" -m pip install --quiet "$module"
+  fi
+done

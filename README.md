@@ -1,24 +1,41 @@
 # gridbuffer
 
-gridbuffer is a thick-oxide standard-cell library for SKY130 (library prefix `gbhv`) and, later, a tiled clock fan-out macro built from it. The cells run from the 3.3 V I/O supply and use only `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` with a drawn length of 0.5 um or more. Every layout is drawn by one C++17 program, `gridbuffer`, which writes GDS and LEF from the same geometry.
+gridbuffer is a thick-oxide standard-cell library for SKY130 (library prefix `gbhv`) and, later, a tiled clock fan-out macro built from it. The cells run from the 3.3 V I/O supply and use only `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` with a drawn length of 0.5 um or more. Every layout is drawn by one C++17 program, `gridbuffer`, which writes GDS, Magic .mag and LEF from the same geometry, and a manifest of the devices it drew.
 
 ## Cells
 
 | cell | function | size (um) | schematic |
 |---|---|---|---|
 | gbhv__inv_1 | Y = !A | 1.44 x 4.07 | nFET 0.75/0.5, pFET 1.5/0.5 |
+| gbhv__inv_4 | Y = !A | 3.84 x 4.07 | nFET 4 x 0.75/0.5, pFET 4 x 1.5/0.5 |
+| gbhv__clkbuf_8 | X = A | 10.56 x 4.07 | first stage nFET 4 x 0.42/0.5, pFET 4 x 1.5/0.5; output stage nFET 8 x 0.42/0.5, pFET 8 x 1.15/0.5 |
 | gbhv__tap_2 | N-tap to VPWR, P-tap to VGND | 0.96 x 4.07 | no devices |
 | gbhv__fill_1 | wells, implants and rails | 0.48 x 4.07 | no devices |
 
-Every row cell sits on the site `gbhv` (0.48 x 4.07 um, in `lef/gbhv_site.lef`). The cells are tapless: place `gbhv__tap_2` in every row so that no cell is more than 15 um from a tap. Port order is the same in the LEF, the schematic in `cells/` and the GDS labels (`A Y VGND VNB VPB VPWR` for the inverter). The row template, with the rule behind each number, is in `doc/row_template.rst`.
+Every row cell sits on the site `gbhv` (0.48 x 4.07 um, in `lef/gbhv_site.lef`). The cells are tapless: place `gbhv__tap_2` in every row so that no cell is more than 15 um from a tap. Port order is the same in the LEF, the schematic in `cells/`, the GDS labels and the .mag ports (`A Y VGND VNB VPB VPWR` for an inverter, `A X VGND VNB VPB VPWR` for the buffer). A device with several fingers shares its diffusion between fingers, and its schematic gives it as one device with `m` equal to the finger count. The clock buffer's sizing comes from the five-corner study in `doc/sizing.rst`. The row template, with the rule behind each number, is in `doc/row_template.rst`.
 
 ## Building
 
 You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. `make` installs the Debian and Python packages that are missing (`scripts/install.sh`), builds the generator and writes every cell.
 
-    make          # install what is missing, build the generator, write build/gds and build/lef
-    make test     # unit tests, then signoff run signoff/gbhv.toml, then the pending list
-    make lef      # copy freshly built LEF into lef/ after a layout change
+    make            # install what is missing, build the generator, write the views under build/
+    make test       # every test below, then signoff run signoff/gbhv.toml, then the pending list
+    make unit       # generator unit tests (ctest)
+    make pytest     # tests of the project's own checks and measurements
+    make netcheck   # extracted netlists against the generator's device manifests
+    make roundtrip  # each .mag read by Magic, written as GDS and compared with the generator's GDS
+    make lef        # copy freshly built LEF into lef/ after a layout change
+
+`make` writes these views for every cell:
+
+| path | contents |
+|---|---|
+| build/gds/CELL.gds | the signed-off layout |
+| build/mag/CELL.mag | the same layout in Magic's types, contacts as contact regions, ports labelled in port order |
+| build/lef/CELL.lef | the abstract, committed in `lef/` |
+| build/manifest/CELL.json | every device drawn, with its kind, finger width, length and finger count |
+
+`make netcheck` runs `signoff extract` and then `char/netcheck.py`, which fails when an extracted device is missing or extra, is not a g5v0d10v5 device, has L under 0.5 um, or is split in two, and when a diode's area and perimeter lack the 1E12 and 1E6 scale factors. `make roundtrip` XORs every conducting and cut layer of the GDS that Magic writes from the .mag against the generator's GDS, and compares Magic's extraction of both with netgen. Implant and marker layers are not compared, because Magic draws them again by its own rules.
 
 `make test` is the test command that CI runs (`.ci/run`). It fails when a unit test fails or when `signoff` ends in SIGNOFF FAIL or SIGNOFF ERROR.
 
@@ -32,10 +49,13 @@ The files `signoff/gbhv.limits.toml` and `signoff/clkfan.limits.toml` are the lo
 
 | path | contents |
 |---|---|
-| src/ | the generator: geometry, SKY130 layers and rules, cell builders, GDS and LEF writers |
+| src/ | the generator: geometry, SKY130 layers, rules and Magic types, cell builders, GDS, .mag, LEF and manifest writers |
 | cells/ | hand-written schematics |
+| char/ | the extracted-netlist check |
+| benches/sizing/ | the five-corner distortion study of the clock buffers |
 | lef/ | committed LEF abstracts, equal to rebuilt ones |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/unit/ | unit tests (ctest) |
+| tests/char/, tests/roundtrip/, tests/sizing/ | tests of the checks and the study (pytest), with their inputs in tests/cases/ |
 | tests/faults/ | deliberate test bugs that sign-off must catch |
-| doc/ | the row template and the design review |
+| doc/ | the row template, the sizing study and the design review |

@@ -12,6 +12,7 @@ CASES = ROOT / "tests" / "cases" / "sizing"
 sys.path.insert(0, str(ROOT / "benches" / "sizing"))
 
 import sizing  # noqa: E402
+import standin  # noqa: E402
 from sizing import SizingError  # noqa: E402
 
 REFERENCE = np.array([0.625, 1.5, 0.52, 1.2, 0.625, 1.5, 0.52, 1.2])
@@ -249,27 +250,11 @@ def tree_output(high_ps):
 
 
 def fake_fit_run(tmp_path, monkeypatch, failing_process):
-    tools = tmp_path / "bin"
-    tools.mkdir()
     (tmp_path / "pass.out").write_text(tree_output(2.0))
-    fake = tools / "ngspice"
-    fake.write_text("#!/bin/sh\n"
+    standin.install(sizing, tmp_path, monkeypatch,
                     f"if grep -q 'lib.spice {failing_process}$' deck.spice; then\n"
                     f"    cat '{CASES / 'failed_measure.out'}'\n"
                     f"else\n    cat '{tmp_path / 'pass.out'}'\nfi\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{sizing.os.environ['PATH']}")
-    kit = tmp_path / "kit"
-    (kit / sizing.LIBRARY).parent.mkdir(parents=True)
-    (kit / sizing.LIBRARY).write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(kit))
-    table = {}
-    for process, nfet, pfet in (("tt", 261e-6, 236e-6), ("sf", 281e-6, 217e-6),
-                                ("fs", 243e-6, 255e-6)):
-        corner = sizing.Corner(f"{process}_025C_3v30", process, 3.3, 25.0)
-        table[corner] = {"nfet_full": nfet, "pfet_full": pfet, "nfet_half": nfet,
-                         "pfet_half": pfet}
-    monkeypatch.setattr(sizing, "measure_currents", lambda *args: table)
     return ["--fit", "ratio_2_4", "--jobs", "2", "--build", str(tmp_path / "build")]
 
 

@@ -10,6 +10,7 @@ CASES = ROOT / "tests" / "cases" / "sizing"
 sys.path.insert(0, str(ROOT / "benches" / "sizing"))
 
 import sizing  # noqa: E402
+import standin  # noqa: E402
 from sizing import SizingError, Stage  # noqa: E402
 
 NAMES = ["input_high", "high_0", "delay_rise_0", "delay_fall_0", "slew_rise_0", "slew_fall_0"]
@@ -225,21 +226,7 @@ def test_missing_ngspice_fails(monkeypatch, capsys):
 # whole runs with a stand-in for ngspice
 
 def fake_run(tmp_path, monkeypatch, output_case):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "ngspice"
-    fake.write_text(f"#!/bin/sh\ncat '{CASES / output_case}'\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{sizing.os.environ['PATH']}")
-    kit = tmp_path / "kit"
-    (kit / sizing.LIBRARY).parent.mkdir(parents=True)
-    (kit / sizing.LIBRARY).write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(kit))
-    table = {corner: {"nfet_full": 1.0, "pfet_full": 1.0, "nfet_half": 1.0, "pfet_half": 1.0}
-             for corner in sizing.read_corners()}
-    table.update(dict([currents("tt", 261e-6, 236e-6), currents("sf", 281e-6, 217e-6),
-                       currents("fs", 243e-6, 255e-6)]))
-    monkeypatch.setattr(sizing, "measure_currents", lambda *args: table)
+    standin.install(sizing, tmp_path, monkeypatch, f"cat '{CASES / output_case}'\n")
     return ["--only", "first_sizing", "--corners", "ss_100C_3v00", "--jobs", "1",
             "--build", str(tmp_path / "build")]
 

@@ -33,21 +33,28 @@ unit: generator
 
 # tests of the project's own checks and measurements
 pytest: cells
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests/char tests/roundtrip tests/sizing
+	@echo "== pytest"; start=$$(date +%s); \
+	  $(PYTHON) -m pytest -q -p no:cacheprovider tests/char tests/roundtrip tests/sizing && \
+	  echo "== pytest took $$(($$(date +%s) - start)) s"
 
 # extracted netlists against the generator's device manifests
 netcheck: cells
-	signoff extract signoff/gbhv.toml
-	$(PYTHON) char/netcheck.py --manifests $(BUILD)/manifest --netlists $(BUILD)/extracted \
-	  $$($(GENERATOR) list)
+	@echo "== netcheck"; start=$$(date +%s); \
+	  signoff extract signoff/gbhv.toml && \
+	  $(PYTHON) char/netcheck.py --manifests $(BUILD)/manifest --netlists $(BUILD)/extracted \
+	    $$($(GENERATOR) list) && \
+	  echo "== netcheck took $$(($$(date +%s) - start)) s"
 
 # .mag views read by Magic against the GDS
 roundtrip: cells
-	$(PYTHON) tests/roundtrip/roundtrip.py --build $(BUILD) $$($(GENERATOR) list)
+	@echo "== roundtrip"; start=$$(date +%s); \
+	  $(PYTHON) tests/roundtrip/roundtrip.py --build $(BUILD) $$($(GENERATOR) list) && \
+	  echo "== roundtrip took $$(($$(date +%s) - start)) s"
 
 test: all unit pytest netcheck roundtrip
-	@echo "== signoff run signoff/gbhv.toml"
-	@signoff run signoff/gbhv.toml; status=$$?; \
+	@echo "== signoff run signoff/gbhv.toml"; start=$$(date +%s); \
+	  signoff run signoff/gbhv.toml; status=$$?; \
+	  echo "== signoff took $$(($$(date +%s) - start)) s"; \
 	  echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -30,8 +30,8 @@ double areaOf(const Region& region) { return double(gtl::area(region)); }
 
 const MagicCut* magicCut(const std::string& type) {
     static const MagicCut licon{rule::licon, rule::liconSpace, 0};
-    static const MagicCut mcon{rule::mcon, 190, 0};
-    static const MagicCut via{150, 170, 55};
+    static const MagicCut mcon{rule::mcon, rule::mconSpace, 0};
+    static const MagicCut via{rule::via, rule::viaSpace, rule::met1OverVia};
     if (type == "mvndiffc" || type == "mvpdiffc" || type == "mvnsubdiffcont" ||
         type == "mvpsubdiffcont" || type == "ndiffc" || type == "pdiffc" ||
         type == "nsubdiffcont" || type == "psubdiffcont" || type == "polycont")

@@ -103,6 +103,11 @@ constexpr Coord npcOverLicon = 100;           // licon.15
 // li1 and mcon
 constexpr Coord liOverLiconEnd = 80;          // li.5
 constexpr Coord mcon = 170;                   // ct.1
+constexpr Coord mconSpace = 190;              // ct.2
+// via
+constexpr Coord via = 150;                    // via.1a
+constexpr Coord viaSpace = 170;               // via.2
+constexpr Coord met1OverVia = 55;             // via.4a
 // markers
 constexpr Coord hvntmWidth = 700;             // hvntm.1
 constexpr Coord hvntmSpace = 700;             // hvntm.2

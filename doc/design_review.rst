@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, and rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
+This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), and rows 17 to 19 while the characteriser was built (issue 4). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +92,24 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - medium
      - The extracted-netlist check reads only build/extracted/CELL.spice, the netlist that is characterised, and wants the area in um2 and the perimeter in um within 1%. The unscaled-diode fault is planted, as planned, by rewriting the diode lines of that netlist.
      - pytest cases nc_diode_scaled and nc_diode_unscaled in tests/char. Not built yet: the diode and its fault.
+   * - 17
+     - Leakage taken at ngspice's default gmin of 1e-12 S is mostly the conductance that ngspice adds at every node. gbhv__inv_1 with A high gave 10.9 pW at tt, against 0.032 pW with gmin at 1e-15 S, and the ff corner at -40 C gave about 13 pW in both states for the same reason.
+     - low
+     - The characteriser sets gmin to 1e-15 S for its two leakage operating points and back to 1e-12 S for the transients.
+     - The leakage items of signoff's arcs check, which print the figure at both settings.
+   * - 18
+     - The first slew index (0.02, 0.05, 0.1, 0.2, 0.5, 1.2 and 3.0 ns) left a wide step between 1.2 and 3.0 ns. At the midpoint, 1.9 ns, linear interpolation was 40 ps short of the simulated rising delay of gbhv__inv_1 at 0.06 pF (3.7%), while signoff compares tables only at grid points.
+     - medium
+     - The slews are 0.02, 0.06, 0.2, 0.5, 1.0, 1.8 and 3.0 ns, and the loads were spread the same way. The largest interpolation error fell to about 5 ps.
+     - The interpolation study in doc/characterisation.rst (``char/interpolation.py`` against ``char/midpoints.toml``).
+   * - 19
+     - The pin capacitance was taken at a slew index, not a slew. When the grid changed, it moved from 0.2 ns to 0.5 ns without notice.
+     - low
+     - The characteriser takes it at 0.2 ns by value and fails when the grid lacks that slew.
+     - pytest case test_pin_capacitance_is_taken_at_0p2_ns in tests/char.
 
 The split-transistor fault is a fault of the specification rather than a review case. The patch tests/faults/split_hv_transistor.patch moves the thick-oxide edge across the nFET gate of gbhv__inv_1, so part of the device extracts as a thin-oxide transistor, and lvs must fail on it.
 
 Two more faults guard the views that the generator writes beside the GDS. The patch tests/faults/mag_contact_pitch.patch joins contacts up to two pitches apart into one Magic contact region, so Magic fills each region with cuts at its own pitch and ``make roundtrip`` must report an mcon XOR. The patch tests/faults/manifest_total_width.patch writes a device's total width where the manifest gives the width of one finger, and ``make netcheck`` must report extracted devices that are not in the manifest.
+
+The patch tests/faults/liberty_swapped_edges.patch makes the Liberty writer put the falling-output delays in ``cell_rise`` and the rising ones in ``cell_fall``. Signoff's arcs check must fail on the Liberty it writes.

@@ -15,9 +15,9 @@ else
   echo "packages present: $packages"
 fi
 
-# Python modules: klayout for GDS read-back and XOR, pytest for the checks' own tests
+# Python modules: klayout for GDS read-back and XOR, NumPy for characterisation, pytest for the checks' own tests
 python=${PYTHON_EXE:-python3}
-for module in klayout pytest; do
+for module in klayout numpy pytest; do
   if ! "$python" -c "import $module" 2> /dev/null; then
     echo "installing the $module module for $python"
     "$python" -m pip install --quiet "$module"

@@ -1,0 +1,5 @@
+* gbhv__inv_4 for the characteriser tests, holding the subcircuit of gbhv__inv_1
+.subckt gbhv__inv_1 A Y VGND VNB VPB VPWR
+X0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+X1 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+.ends

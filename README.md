@@ -16,15 +16,20 @@ Every row cell sits on the site `gbhv` (0.48 x 4.07 um, in `lef/gbhv_site.lef`).
 
 ## Building
 
-You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. `make` installs the Debian and Python packages that are missing (`scripts/install.sh`), builds the generator and writes every cell.
+You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. `make` installs the Debian and Python packages that are missing (`scripts/install.sh`), builds the generator, writes every cell, extracts and checks it, characterises it and writes its Liberty and Verilog.
 
     make            # install what is missing, build the generator, write the views under build/
     make test       # every test below, then signoff run signoff/gbhv.toml, then the pending list
     make unit       # generator unit tests (ctest)
     make pytest     # tests of the project's own checks and measurements
     make netcheck   # extracted netlists against the generator's device manifests
+    make char       # characterise every cell at every corner in ngspice
+    make liberty    # write build/lib from the characterisation results
+    make verilog    # write build/verilog from the typical Liberty
+    make crosscheck # characterised figures against hand calculations and a plain transient
     make roundtrip  # each .mag read by Magic, written as GDS and compared with the generator's GDS
     make lef        # copy freshly built LEF into lef/ after a layout change
+    make views      # characterise again and copy Liberty and Verilog into lib/ and verilog/
 
 `make` writes these views for every cell:
 
@@ -34,14 +39,19 @@ You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 k
 | build/mag/CELL.mag | the same layout in Magic's types, contacts as contact regions, ports labelled in port order |
 | build/lef/CELL.lef | the abstract, committed in `lef/` |
 | build/manifest/CELL.json | every device drawn, with its kind, finger width, length and finger count |
+| build/extracted/CELL.spice | the netlist that `signoff extract` writes from the layout |
+| build/lib/gbhv__CORNER.lib | Liberty at tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60, committed in `lib/` |
+| build/verilog/CELL.v | functional model with typical delays, committed in `verilog/` |
 
 `make netcheck` runs `signoff extract` and then `char/netcheck.py`, which fails when an extracted device is missing or extra, is not a g5v0d10v5 device, has L under 0.5 um, or is split in two, and when a diode's area and perimeter lack the 1E12 and 1E6 scale factors. `make roundtrip` XORs every conducting and cut layer of the GDS that Magic writes from the .mag against the generator's GDS, and compares Magic's extraction of both with netgen. Implant and marker layers are not compared, because Magic draws them again by its own rules.
+
+`make char` simulates the extracted netlists, never the schematics, at the three corners of the specification. The definitions, index values and run times are in `doc/characterisation.rst`.
 
 `make test` is the test command that CI runs (`.ci/run`). It fails when a unit test fails or when `signoff` ends in SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Sign-off
 
-`signoff run signoff/gbhv.toml` judges every cell: DRC in the kit's KLayout deck and Magic's full rules, abutment in every flip, LVS against the hand-written schematics, extraction, the LEF abstracts, originality against the kit's cells, the committed LEF against a rebuild, the area goal and the planted faults in `tests/faults`. Only a last line of **SIGNOFF PASS** means the library is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and `make test` prints that list at the end of every run.
+`signoff run signoff/gbhv.toml` judges every cell: DRC in the kit's KLayout deck and Magic's full rules, abutment in every flip, LVS against the hand-written schematics, extraction, the LEF abstracts, originality against the kit's cells, each cell's logic in ngspice against its Verilog and Liberty function, the Liberty files against OpenSTA, Yosys and fresh ngspice runs, the committed LEF, Liberty and Verilog against a rebuild, the area goal and the planted faults in `tests/faults`. Only a last line of **SIGNOFF PASS** means the library is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and `make test` prints that list at the end of every run.
 
 The files `signoff/gbhv.limits.toml` and `signoff/clkfan.limits.toml` are the locked specification. Never edit them. `signoff/pending` may only lose or narrow rows as parts are built.
 
@@ -51,11 +61,11 @@ The files `signoff/gbhv.limits.toml` and `signoff/clkfan.limits.toml` are the lo
 |---|---|
 | src/ | the generator: geometry, SKY130 layers, rules and Magic types, cell builders, GDS, .mag, LEF and manifest writers |
 | cells/ | hand-written schematics |
-| char/ | the extracted-netlist check |
+| char/ | the extracted-netlist check, the characteriser and the Liberty and Verilog writers |
 | benches/sizing/ | the five-corner distortion study of the clock buffers |
-| lef/ | committed LEF abstracts, equal to rebuilt ones |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog, equal to rebuilt ones |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/unit/ | unit tests (ctest) |
 | tests/char/, tests/roundtrip/, tests/sizing/ | tests of the checks and the study (pytest), with their inputs in tests/cases/ |
 | tests/faults/ | deliberate test bugs that sign-off must catch |
-| doc/ | the row template, the sizing study and the design review |
+| doc/ | the row template, the sizing study, characterisation and the design review |

@@ -83,7 +83,7 @@ Every table is 7 slews by 7 loads. The slews are the same for every cell, and ea
 
 At its largest load each cell gives an output transition of about 3 ns at ss (2.2 ns for ``gbhv__clkbuf_8``), the top of the slew index, so a net that stays within ``max_capacitance`` never drives a table past its range. The points are closer together at the low end, where delay bends against slew and load.
 
-The first grid (slews 0.02, 0.05, 0.1, 0.2, 0.5, 1.2 and 3.0 ns) left a wide gap between 1.2 and 3.0 ns. Simulated at the geometric midpoints between grid points, its linear interpolation was 40 ps short on the rising delay of ``gbhv__inv_1`` at 1.9 ns and 0.06 pF (3.7%). The grid above was chosen from the same comparison. You can repeat it with these commands, which simulate the midpoints in ``char/midpoints.toml`` and compare each table with them:
+The first grid (slews 0.02, 0.05, 0.1, 0.2, 0.5, 1.2 and 3.0 ns, loads 0.001, 0.004, 0.01, 0.02, 0.04, 0.09 and 0.2 pF for ``gbhv__inv_1``) left a wide step between 1.2 and 3.0 ns. The grid above was chosen by simulating each cell again at the geometric midpoints between grid points and comparing the tables' linear interpolation with that run. You can repeat the comparison with these commands, which simulate the midpoints in ``char/midpoints.toml`` and compare each table with them:
 
 .. code-block:: sh
 
@@ -92,7 +92,26 @@ The first grid (slews 0.02, 0.05, 0.1, 0.2, 0.5, 1.2 and 3.0 ns) left a wide gap
    $PYTHON_EXE char/interpolation.py --between build/midpoints --corner tt_025C_3v30 \
        --corner ss_100C_3v00 --corner ff_n40C_3v60 gbhv__inv_1 gbhv__inv_4 gbhv__clkbuf_8
 
-INTERPOLATION
+The largest error between grid points, over the four delay and transition tables and the three corners, is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - cell
+     - first grid
+     - chosen grid
+   * - ``gbhv__inv_1``
+     - +56.4 ps (3.3%), fall transition at ss, 1.9 ns, 0.134 pF
+     - -38.8 ps (2.6%), rising delay at ss, 2.3 ns, 0.067 pF
+   * - ``gbhv__inv_4``
+     - +56.3 ps (2.8%), rise transition at ss, 1.9 ns, 0.537 pF
+     - -39.1 ps (2.6%), rising delay at ss, 2.3 ns, 0.268 pF
+   * - ``gbhv__clkbuf_8``
+     - -13.7 ps (2.7%), falling delay at ss, 1.9 ns, 0.025 pF
+     - -7.5 ps (1.1%), rising delay at ss, 2.3 ns, 0.051 pF
+
+In the chosen grid, larger relative errors occur only where the figure is small. The output transitions at the fastest slews are off by up to 7.4% (at most 5.3 ps), and the falling delays of the inverters, which cross zero at slow slews and light loads, are off by at most 3.9 ps. The first grid's figures come from the same two commands with its own settings file and midpoints, which are not kept.
 
 Running it
 ----------
@@ -133,4 +152,47 @@ Each model in ``verilog/`` has the cell's ports in LEF order, a continuous assig
 Cross-checks
 ------------
 
-CROSSCHECK
+``make crosscheck`` (``char/crosscheck.py``) compares three kinds of figure with an independent value at one point each, at tt. The hand values read the oxide thickness, overlap and junction parameters of the g5v0d10v5 devices from the kit's model cards at run time. The delay comparison runs its own ngspice deck of one ``gbhv__clkbuf_8`` with a PWL ramp and measures the crossings in NumPy, not with ``meas``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 13 13 12 12 20
+
+   * - figure
+     - characterised
+     - independent
+     - agreement
+     - bound
+     - independent value
+   * - ``gbhv__inv_1`` A, rise capacitance
+     - 4.293 fF
+     - 3.784 fF
+     - ratio 1.134
+     - 1/1.4 to 1.4
+     - Cox W L of both gates plus the extracted wiring on A
+   * - ``gbhv__inv_1`` A, fall capacitance
+     - 4.286 fF
+     - 3.784 fF
+     - ratio 1.133
+     - 1/1.4 to 1.4
+     - the same
+   * - ``gbhv__inv_1`` rise plus fall energy, 0.02 ns, 0.001 pF
+     - 27.59 fJ
+     - 26.84 fJ
+     - ratio 1.028
+     - 1/1.4 to 1.4
+     - C V\ :sup:`2` of Y: wiring, drain junctions at zero bias, and twice the wiring and gate overlap to A
+   * - ``gbhv__clkbuf_8`` rising delay, 0.2 ns, 0.4 pF
+     - 687.01 ps
+     - 687.00 ps
+     - +0.01 ps
+     - 3 ps
+     - plain transient
+   * - ``gbhv__clkbuf_8`` falling delay, 0.2 ns, 0.4 pF
+     - 737.20 ps
+     - 737.18 ps
+     - +0.02 ps
+     - 3 ps
+     - plain transient
+
+The hand capacitance leaves out the overlap and Miller charge, so it reads about 12% low. The hand energy leaves out short-circuit current and channel charge, which add, and the fall of junction capacitance with reverse bias and the charge returned at a fast edge, which subtract, so its close agreement is partly a cancellation. A bound of 1.4 either way still puts a factor of two outside. The delay point is chosen where rise and fall differ by 50 ps, and the script refuses a point where they differ by less than twice the bound, so a swapped edge cannot pass. The figures above are from ``make crosscheck`` on the build of this commit.

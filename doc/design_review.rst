@@ -98,9 +98,9 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - The characteriser sets gmin to 1e-15 S for its two leakage operating points and back to 1e-12 S for the transients.
      - The leakage items of signoff's arcs check, which print the figure at both settings.
    * - 18
-     - The first slew index (0.02, 0.05, 0.1, 0.2, 0.5, 1.2 and 3.0 ns) left a wide step between 1.2 and 3.0 ns. At the midpoint, 1.9 ns, linear interpolation was 40 ps short of the simulated rising delay of gbhv__inv_1 at 0.06 pF (3.7%), while signoff compares tables only at grid points.
+     - The first slew index (0.02, 0.05, 0.1, 0.2, 0.5, 1.2 and 3.0 ns) left a wide step between 1.2 and 3.0 ns. At the midpoint, 1.9 ns, linear interpolation was 56 ps off the simulated fall transition of gbhv__inv_1 at ss and 0.134 pF (3.3%), while signoff compares tables only at grid points.
      - medium
-     - The slews are 0.02, 0.06, 0.2, 0.5, 1.0, 1.8 and 3.0 ns, and the loads were spread the same way. The largest interpolation error fell to about 5 ps.
+     - The slews are 0.02, 0.06, 0.2, 0.5, 1.0, 1.8 and 3.0 ns, and the loads were spread the same way. The largest error between points fell to 39 ps (2.6%) for the inverters and from 14 ps to 7.5 ps for gbhv__clkbuf_8.
      - The interpolation study in doc/characterisation.rst (``char/interpolation.py`` against ``char/midpoints.toml``).
    * - 19
      - The pin capacitance was taken at a slew index, not a slew. When the grid changed, it moved from 0.2 ns to 0.5 ns without notice.

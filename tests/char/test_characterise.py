@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "char" / "characterise.py"
 CASES = ROOT / "tests" / "cases" / "char"
 STANDIN = CASES / "ngspice" / "ngspice"
-LOG = CASES / "inv_1_tt_025C_3v30.log"
+LOG = CASES / "inv_1_tt_025C_3v30.ngspice.txt"
 SAVED = CASES / "results" / "gbhv__inv_1.json"
 CORNER = "tt_025C_3v30"
 

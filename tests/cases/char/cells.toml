@@ -1,6 +1,6 @@
 # Settings of the characteriser tests
 #
-# gbhv__inv_1 matches the run that wrote inv_1_tt_025C_3v30.log. The
+# gbhv__inv_1 matches the run that wrote inv_1_tt_025C_3v30.ngspice.txt. The
 # gbhv__inv_4 netlist holds another subcircuit, and gbhv__clkbuf_8 has none.
 
 slews_ns = [0.02, 0.06, 0.2, 0.5, 1.0, 1.8, 3.0]

@@ -43,7 +43,9 @@ pytest: cells
 	  echo "== pytest took $$(($$(date +%s) - start)) s"
 
 extract: cells
-	signoff extract signoff/gbhv.toml
+	@echo "== extract"; start=$$(date +%s); \
+	  signoff extract signoff/gbhv.toml && \
+	  echo "== extract took $$(($$(date +%s) - start)) s"
 
 # extracted netlists against the generator's device manifests
 netcheck: extract

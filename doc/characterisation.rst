@@ -111,7 +111,7 @@ The largest error between grid points, over the four delay and transition tables
      - -13.7 ps (2.7%), falling delay at ss, 1.9 ns, 0.025 pF
      - -7.5 ps (1.1%), rising delay at ss, 2.3 ns, 0.051 pF
 
-In the chosen grid, larger relative errors occur only where the figure is small. The output transitions at the fastest slews are off by up to 7.4% (at most 5.3 ps), and the falling delays of the inverters, which cross zero at slow slews and light loads, are off by at most 3.9 ps. The first grid's figures come from the same two commands with its own settings file and midpoints, which are not kept.
+In the chosen grid, relative errors above 3% occur in two places, both where the figure is small. At the two fastest midpoint slews (0.035 and 0.11 ns) and light loads, delays and transitions are off by up to 7.4%, which is at most 5.3 ps. At slow slews and the lightest loads the falling delay of the inverters crosses zero, so its relative error is large, but it is at most 3.5 ps. The first grid's figures come from the same two commands with its own settings file and midpoints, which are not kept.
 
 Running it
 ----------
@@ -142,7 +142,30 @@ The run fails, naming the cell, the corner and the point, when ngspice exits wit
 Run time
 --------
 
-RUNTIME
+``make char`` prints the time of each run, and ``build/char/CORNER/CELL/result.json`` keeps it. These times come from ``.ci/run`` on a fresh clone of commit bddae8c, pinned to two cores, so two ngspice runs shared them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - cell
+     - tt_025C_3v30 (s)
+     - ss_100C_3v00 (s)
+     - ff_n40C_3v60 (s)
+   * - ``gbhv__inv_1``
+     - 11.6
+     - 12.2
+     - 9.6
+   * - ``gbhv__inv_4``
+     - 16.5
+     - 19.5
+     - 15.5
+   * - ``gbhv__clkbuf_8``
+     - 42.8
+     - 34.8
+     - 32.3
+
+The tap and fill cells take no time. The whole characterisation took 112 s of that run. An ngspice run that only loads the models and solves one operating point of gbhv__clkbuf_8 took 8.8 s on this machine, so most of the time of the small cells goes to loading the models.
 
 Verilog
 -------
@@ -195,4 +218,4 @@ Cross-checks
      - 3 ps
      - plain transient
 
-The hand capacitance leaves out the overlap and Miller charge, so it reads about 12% low. The hand energy leaves out short-circuit current and channel charge, which add, and the fall of junction capacitance with reverse bias and the charge returned at a fast edge, which subtract, so its close agreement is partly a cancellation. A bound of 1.4 either way still puts a factor of two outside. The delay point is chosen where rise and fall differ by 50 ps, and the script refuses a point where they differ by less than twice the bound, so a swapped edge cannot pass. The figures above are from ``make crosscheck`` on the build of this commit.
+The hand capacitance leaves out the overlap and Miller charge, so it reads about 12% low. The hand energy leaves out short-circuit current and channel charge, which add, and the fall of junction capacitance with reverse bias and the charge returned at a fast edge, which subtract, so its close agreement is partly a cancellation. A bound of 1.4 either way still puts a factor of two outside. The delay point is chosen where rise and fall differ by 50 ps, and the script refuses a point where they differ by less than twice the bound, so a swapped edge cannot pass. The figures above are from ``make crosscheck`` in the same ``.ci/run`` of commit bddae8c.

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
 
 from liberty import LibertyError, parse as parse_liberty, read_table  # noqa: E402
+from spice import SCALES, number as spice_value  # noqa: E402
 
 CORNER = "tt_025C_3v30"
 PROCESS = "tt"
@@ -51,9 +52,6 @@ RUN_LIMIT_S = 600
 WAVES = "waves.txt"
 DONE = "crosscheck done"
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.I)
 TOKEN = re.compile(r"\s*(?:((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa](?!\w))?"
                    r"|([a-z_]\w*)|(\*\*|[-+*/(),^]))", re.I)
 FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "log": math.log, "abs": abs, "min": min,
@@ -68,10 +66,10 @@ class CrossError(Exception):
 # SPICE text
 
 def spice_number(word, label):
-    match = NUMBER.fullmatch(word.strip())
-    if not match:
+    value = spice_value(word.strip())
+    if value is None:
         raise CrossError(f"{label}: {word!r} is not a number")
-    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+    return value
 
 
 def statements(text):

@@ -10,14 +10,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from spice import number
+
 THICK_OXIDE = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 MIN_LENGTH_UM = 0.5
 SIZE_TOLERANCE_UM = 1e-5
 DIODE_TOLERANCE = 0.01
 MOST_PIECES = 4
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
-          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", re.I)
 
 
 class Unreadable(Exception):
@@ -64,13 +63,6 @@ class Drawn:
 
     def describe(self):
         return f"{self.name} ({self.kind} w={self.width:g} l={self.length:g})"
-
-
-def number(word):
-    match = NUMBER.fullmatch(word)
-    if not match:
-        return None
-    return float(match[1]) * SCALES.get((match[2] or "").lower(), 1.0)
 
 
 def plural(count, word):

@@ -24,6 +24,7 @@ GROUND_PORTS = ("VGND", "VNB")
 DELAY_SHARE = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 SETTLED_SHARE = 0.02
+END_MARGIN_S = 1e-12
 START_NS = 0.1
 MAX_STEP_PS = 10
 LEAKAGE_GMIN = 1e-15
@@ -227,7 +228,7 @@ def deck(cell, corner, ports, netlist, pdk_root):
         f"  tran 1p $&stop 0 {MAX_STEP_PS}p",
         f"  let edge = {START_NS}e-9 + $ramp + {cell.hold:g}e-9 + $ramp",
         f"  let start = {START_NS}e-9",
-        f"  let stop = {START_NS}e-9 + 2 * ($ramp + $ramp + {cell.hold:g}e-9) - 1e-12",
+        f"  let stop = {START_NS}e-9 + 2 * ($ramp + $ramp + {cell.hold:g}e-9) - {END_MARGIN_S:g}",
     ]
     first, second = ("FALL", "RISE") if arc.inverting else ("RISE", "FALL")
     for copy in range(1, len(cell.loads) + 1):
@@ -363,7 +364,8 @@ def tables(cell, corner, head, blocks):
     charges = []
     for i, block in enumerate(blocks):
         ramp = ramp_ns(cell.slews[i]) * 1e-9
-        window = ramp + cell.hold * 1e-9 + ramp - 0.5e-12
+        half_period = ramp + cell.hold * 1e-9 + ramp
+        windows = {1: half_period, 2: half_period - END_MARGIN_S}
         for edge in (1, 2):
             for j, load in enumerate(cell.loads):
                 copy = j + 1
@@ -375,7 +377,7 @@ def tables(cell, corner, head, blocks):
                                     f"{point(cell, i, f'x_{copy}')}; raise hold_ns")
                 delay[edge][i, j] = block[f"d{edge}_{copy}"] * 1e9
                 slew[edge][i, j] = block[f"s{edge}_{copy}"] * 1e9
-                supplied = -vdd * block[f"q{edge}_{copy}"] - mean_leak_w * window
+                supplied = -vdd * block[f"q{edge}_{copy}"] - mean_leak_w * windows[edge]
                 if rises[edge]:
                     supplied -= load * 1e-12 * vdd * vdd
                 energy[edge][i, j] = supplied * 1e12

@@ -336,6 +336,13 @@ def output_pin(cell):
     return outputs[0]
 
 
+def only_input(cell):
+    inputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "input"]
+    if len(inputs) != 1:
+        raise LibertyError(f"cell {cell.name()} has {len(inputs)} input pins, not one")
+    return inputs[0].name()
+
+
 def arc(pin, kind, input_pin):
     found = [group for group in pin.find(kind) if group.attributes.get("related_pin") == input_pin]
     if len(found) != 1:
@@ -475,10 +482,7 @@ def internal_energy(build, kit, liberty):
     try:
         cell = liberty.one("cell", INVERTER)
         vdd = number(liberty, "nom_voltage", "library")
-        inputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "input"]
-        if len(inputs) != 1:
-            raise LibertyError(f"cell {INVERTER} has {len(inputs)} input pins, not one")
-        pin = inputs[0].name()
+        pin = only_input(cell)
         output = output_pin(cell)
         power = arc(output, "internal_power", pin)
         label = f"{INVERTER} internal power"
@@ -664,10 +668,7 @@ def delay(build, liberty, pdk_root, command):
         cell = liberty.one("cell", BUFFER)
         vdd = number(liberty, "nom_voltage", "library")
         temp = number(liberty, "nom_temperature", "library")
-        inputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "input"]
-        if len(inputs) != 1:
-            raise LibertyError(f"cell {BUFFER} has {len(inputs)} input pins, not one")
-        pin = inputs[0].name()
+        pin = only_input(cell)
         output = output_pin(cell)
         timing = arc(output, "timing", pin)
         sense = timing.attributes.get("timing_sense")

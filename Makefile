@@ -5,13 +5,16 @@ GENERATOR := $(BUILD)/gen/gridbuffer
 PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: all deps generator cells lef unit pytest extract netcheck char liberty verilog views \
-  roundtrip crosscheck test clean
+  roundtrip crosscheck platform block blockcheck picture test clean
 
 CORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
 TYPICAL := tt_025C_3v30
 LIBRARY_CELLS = $$($(GENERATOR) list | tr ' ' '\n' | grep -vx gbhv__abut_array)
+PLATFORM_BUILD := $(BUILD)/platform/gbhv
+BLOCK_BUILD := $(BUILD)/block
+BLOCK_RESULTS := $(BLOCK_BUILD)/results/gbhv/fanout/base
 
-all: deps cells char liberty verilog
+all: deps cells char liberty verilog block
 
 # install missing packages, the same script that CI runs
 deps:
@@ -39,7 +42,7 @@ unit: generator
 # tests of the project's own checks and measurements
 pytest: cells
 	@echo "== pytest"; start=$$(date +%s); \
-	  $(PYTHON) -m pytest -q -p no:cacheprovider tests/char tests/roundtrip tests/sizing && \
+	  $(PYTHON) -m pytest -q -p no:cacheprovider tests/char tests/roundtrip tests/sizing tests/blocks && \
 	  echo "== pytest took $$(($$(date +%s) - start)) s"
 
 extract: cells
@@ -75,6 +78,32 @@ crosscheck:
 	  $(PYTHON) char/crosscheck.py --build $(BUILD) && \
 	  echo "== crosscheck took $$(($$(date +%s) - start)) s"
 
+# the flow's platform, with the kit's technology LEF and the views just built
+platform:
+	sh platform/assemble.sh $(BUILD) $(PLATFORM_BUILD) $(LIBRARY_CELLS)
+
+# the block fanout, placed and routed by the flow in $(FLOW_HOME)
+block: platform
+	@echo "== block"; start=$$(date +%s); \
+	  rm -rf $(BLOCK_BUILD) && mkdir -p $(BLOCK_BUILD) && \
+	  env -u MAKEFLAGS -u MFLAGS $(MAKE) -C $(BLOCK_BUILD) -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/blocks/fanout/config.mk PLATFORM_DIR=$(CURDIR)/$(PLATFORM_BUILD) \
+	    WORK_HOME=$(CURDIR)/$(BLOCK_BUILD) NUM_CORES=$(JOBS) > $(BLOCK_BUILD)/flow.txt 2>&1 || \
+	    { tail -40 $(BLOCK_BUILD)/flow.txt; exit 1; }; \
+	  echo "== block took $$(($$(date +%s) - start)) s"
+
+# the routed instances against the netlist, and the taps against the tap policy
+blockcheck:
+	@echo "== blockcheck"; start=$$(date +%s); \
+	  $(PYTHON) blocks/check_block.py --netlist blocks/fanout/fanout.v --def $(BLOCK_RESULTS)/6_final.def \
+	    --lef $(PLATFORM_BUILD)/lef/gbhv_merged.lef --tap gbhv__tap_2 --fill gbhv__fill_1 && \
+	  echo "== blockcheck took $$(($$(date +%s) - start)) s"
+
+# refresh the picture of the routed block in doc/
+picture:
+	klayout -zz -rd gds=$(BLOCK_RESULTS)/6_final.gds -rd out=doc/fanout.png \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r scripts/block_picture.py
+
 # refresh the committed Liberty and Verilog from a new characterisation
 views: char liberty verilog
 	cp $(BUILD)/lib/*.lib lib/
@@ -86,7 +115,7 @@ roundtrip: cells
 	  $(PYTHON) tests/roundtrip/roundtrip.py --build $(BUILD) $$($(GENERATOR) list) && \
 	  echo "== roundtrip took $$(($$(date +%s) - start)) s"
 
-test: all unit pytest roundtrip crosscheck
+test: all unit pytest roundtrip crosscheck blockcheck
 	@echo "== signoff run signoff/gbhv.toml"; start=$$(date +%s); \
 	  signoff run signoff/gbhv.toml; status=$$?; \
 	  echo "== signoff took $$(($$(date +%s) - start)) s"; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), and rows 17 to 19 while the characteriser was built (issue 4). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
+This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), and rows 20 to 24 while the platform and the routed block were built (issue 5). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - With the n-well stopped at the side edges, a cell at the end of a row has 0.19 um of well around its MV P diffusion and MV N-tap, against the 0.33 um of diff/tap.17 and diff/tap.19.
      - high
      - The n-well runs from y = 1.625 um to 4.37 um and 0.19 um past both side edges, and hvi covers it. Neighbours and rows that share VPWR merge their wells.
-     - drc on the single cells and on gbhv__abut_array. The fault well_inside_cell (drc) stops the well at the side edges. Run that way, Magic reported diff/tap.17 and diff/tap.19 in each cell.
+     - drc on the single cells and on gbhv__abut_array. The fault well_inside_cell (drc) stops the well at the side edges. Run that way, Magic reported diff/tap.17 and diff/tap.19 in each cell. Signoff's routed check runs DRC on the routed block fanout, whose 38 row ends each hold a tap.
    * - 3
      - ORFS with default settings runs remove_buffers in timing-driven placement, and its repair steps delete buffer instances and resize inverters. The routed block then no longer uses all the row cells.
      - high
      - The block sets GPL_TIMING_DRIVEN to 0 and applies set_dont_touch to every instance in PRE_FLOORPLAN_TCL.
-     - Not built yet: the routed block (issue 5), with a test that compares the routed instance list with the netlist, and the routed check of signoff.
+     - ``make blockcheck`` (``blocks/check_block.py``), which compares the routed instance list with the netlist, and signoff's routed check. The fault block_without_dont_touch (``make blockcheck`` says removed) runs the flow with timing-driven placement and no dont-touch; the flow then removed two of the five gbhv__clkbuf_8. See doc/block.rst.
    * - 4
      - A buffer path balanced for equal rise and fall at tt shows about +20 ps of duty-cycle distortion at sf and -20 ps at fs in a lumped probe, because the first inverter's switching point moves by about 127 mV between the skewed corners. The first sizing (pFET twice the nFET) gives over 50 ps at tt. Either way the 15 ps limit fails.
      - medium
@@ -107,9 +107,36 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - low
      - The characteriser takes it at 0.2 ns by value and fails when the grid lacks that slew.
      - pytest case test_pin_capacitance_is_taken_at_0p2_ns in tests/char.
+   * - 20
+     - OpenROAD's ``global_connect`` skips instances marked dont-touch. With the dont-touch set first, the logic cells of fanout had no supply pins in the database, and signoff's LVS of the routed block found each cell's VPWR, VGND, VPB and VNB as nets of their own.
+     - high
+     - The block connects the supplies (``platform/gbhv/supplies.tcl``) before it marks the instances dont-touch.
+     - The lvs item of signoff's routed check.
+   * - 21
+     - OpenROAD's resizer leaves out every cell whose name contains "clkbuf" when it looks for buffers. gbhv__clkbuf_8 is the only buffer of the library, so the floorplan stage stopped with "no buffers found", and so would every repair step.
+     - medium
+     - ``platform/gbhv/platform.tcl`` sets the resizer's clock-buffer name pattern to one that no cell matches as each stage loads its design. It goes when the library has buf_2 and buf_4.
+     - ``make block``, which stops on the error.
+   * - 22
+     - Clock tree synthesis crashed (signal 11) when it walked the hand-built tree of fanout down into the inverters.
+     - medium
+     - The block gives CTS the input net alone as its root (``CTS_ARGS = -clk_nets clk``). That net has one sink, so no tree is built.
+     - ``make block``, and the instance check, which fails on any instance that CTS adds.
+   * - 23
+     - With an ideal clock, no pin of fanout has a slew check, and the flow's metric report read an undefined slew limit. The CTS stage failed with "domain error" on two threads and passed on eight.
+     - medium
+     - The constraints propagate the clock through the hand-built tree, which gives every pin its slew check.
+     - ``make block`` in CI, which runs on two cores.
+   * - 24
+     - The flow's usual ``tapcell -distance 14`` staggers taps 28 um apart but places none at the row ends. In fanout, every other row had its first tap 27.84 um from the row start, against the 14 um of the tap policy.
+     - high
+     - The platform also places gbhv__tap_2 at both ends of every row (``-endcap_master``).
+     - The tap part of ``make blockcheck``, with pytest cases at 14 and 28 um and one DEF unit past each.
 
 The split-transistor fault is a fault of the specification rather than a review case. The patch tests/faults/split_hv_transistor.patch moves the thick-oxide edge across the nFET gate of gbhv__inv_1, so part of the device extracts as a thin-oxide transistor, and lvs must fail on it.
 
 Two more faults guard the views that the generator writes beside the GDS. The patch tests/faults/mag_contact_pitch.patch joins contacts up to two pitches apart into one Magic contact region, so Magic fills each region with cuts at its own pitch and ``make roundtrip`` must report an mcon XOR. The patch tests/faults/manifest_total_width.patch writes a device's total width where the manifest gives the width of one finger, and ``make netcheck`` must report extracted devices that are not in the manifest.
 
 The patch tests/faults/liberty_swapped_edges.patch makes the Liberty writer put the falling-output delays in ``cell_rise`` and the rising ones in ``cell_fall``. Signoff's arcs check must fail on the Liberty it writes.
+
+The patch tests/faults/block_without_dont_touch.patch turns timing-driven placement back on and removes the dont-touch of the block fanout. ``make blockcheck`` must report the instances that the flow removes.

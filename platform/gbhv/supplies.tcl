@@ -1,0 +1,8 @@
+# gbhv supply connections
+
+# Tie the wells to the rails, as the taps do in the layout
+add_global_connection -net {VPWR} -inst_pattern {.*} -pin_pattern {^VPWR$} -power
+add_global_connection -net {VPWR} -inst_pattern {.*} -pin_pattern {^VPB$}
+add_global_connection -net {VGND} -inst_pattern {.*} -pin_pattern {^VGND$} -ground
+add_global_connection -net {VGND} -inst_pattern {.*} -pin_pattern {^VNB$}
+global_connect

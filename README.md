@@ -16,7 +16,7 @@ Every row cell sits on the site `gbhv` (0.48 x 4.07 um, in `lef/gbhv_site.lef`).
 
 ## Building
 
-You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. `make` installs the Debian and Python packages that are missing (`scripts/install.sh`), builds the generator, writes every cell, extracts and checks it, characterises it and writes its Liberty and Verilog.
+You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. `make` installs the Debian and Python packages that are missing (`scripts/install.sh`), builds the generator, writes every cell, extracts and checks it, characterises it, writes its Liberty and Verilog, and places and routes the block `fanout` with OpenROAD-flow-scripts from `$FLOW_HOME`.
 
     make            # install what is missing, build the generator, write the views under build/
     make test       # every test below, then signoff run signoff/gbhv.toml, then the pending list
@@ -30,6 +30,10 @@ You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 k
     make roundtrip  # each .mag read by Magic, written as GDS and compared with the generator's GDS
     make lef        # copy freshly built LEF into lef/ after a layout change
     make views      # characterise again and copy Liberty and Verilog into lib/ and verilog/
+    make platform   # assemble the flow platform in build/platform/gbhv
+    make block      # place and route blocks/fanout in build/block
+    make blockcheck # routed instances against the netlist, taps against the tap policy
+    make picture    # draw doc/fanout.png from the routed GDS with KLayout
 
 `make` writes these views for every cell:
 
@@ -47,11 +51,13 @@ You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 k
 
 `make char` simulates the extracted netlists, never the schematics, at the three corners of the specification. The definitions, index values and run times are in `doc/characterisation.rst`.
 
+`make platform` copies `platform/gbhv` to `build/platform/gbhv` and adds the kit's technology LEF with the site `gbhv`, the cell LEF, GDS and Liberty just built. `make block` runs the flow on `blocks/fanout` with that copy. The platform, the block and the instance check are described in `doc/block.rst`.
+
 `make test` is the test command that CI runs (`.ci/run`). It fails when a unit test fails or when `signoff` ends in SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Sign-off
 
-`signoff run signoff/gbhv.toml` judges every cell: DRC in the kit's KLayout deck and Magic's full rules, abutment in every flip, LVS against the hand-written schematics, extraction, the LEF abstracts, originality against the kit's cells, each cell's logic in ngspice against its Verilog and Liberty function, the Liberty files against OpenSTA, Yosys and fresh ngspice runs, the committed LEF, Liberty and Verilog against a rebuild, the area goal and the planted faults in `tests/faults`. Only a last line of **SIGNOFF PASS** means the library is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and `make test` prints that list at the end of every run.
+`signoff run signoff/gbhv.toml` judges every cell: DRC in the kit's KLayout deck and Magic's full rules, abutment in every flip, LVS against the hand-written schematics, extraction, the LEF abstracts, originality against the kit's cells, each cell's logic in ngspice against its Verilog and Liberty function, the Liberty files against OpenSTA, Yosys and fresh ngspice runs, the routed block fanout (all row cells used as now drawn, DRC and LVS of its GDS), the committed LEF, Liberty and Verilog against a rebuild, the area goal and the planted faults in `tests/faults`. Only a last line of **SIGNOFF PASS** means the cells of the configuration are signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The rows of `signoff/pending` that start with `gridbuffer:` or `clkfan:` are parts of the specification that are not built yet (cells, the macro, studies and faults). Signoff does not judge them under `signoff/gbhv.toml`, so that run can end in SIGNOFF PASS while they stand. `make test` prints the list at the end of every run, and no release is cut while it holds a row.
 
 The files `signoff/gbhv.limits.toml` and `signoff/clkfan.limits.toml` are the locked specification. Never edit them. `signoff/pending` may only lose or narrow rows as parts are built.
 
@@ -63,9 +69,12 @@ The files `signoff/gbhv.limits.toml` and `signoff/clkfan.limits.toml` are the lo
 | cells/ | hand-written schematics |
 | char/ | the extracted-netlist check, the characteriser and the Liberty and Verilog writers |
 | benches/sizing/ | the five-corner distortion study of the clock buffers |
+| platform/ | the OpenROAD-flow-scripts platform gbhv and the script that assembles it |
+| blocks/ | the routed block fanout (netlist and pin places from `write_sources.py`, constraints, flow settings) and the instance and tap check |
+| scripts/ | package installation and the block picture |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog, equal to rebuilt ones |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/unit/ | unit tests (ctest) |
-| tests/char/, tests/roundtrip/, tests/sizing/ | tests of the checks and the study (pytest), with their inputs in tests/cases/ |
+| tests/char/, tests/roundtrip/, tests/sizing/, tests/blocks/ | tests of the checks and the study (pytest), with their inputs in tests/cases/ |
 | tests/faults/ | deliberate test bugs that sign-off must catch |
-| doc/ | the row template, the sizing study, characterisation and the design review |
+| doc/ | the row template, the sizing study, characterisation, the platform and block, and the design review |

@@ -66,7 +66,7 @@ Run the block with::
     make blockcheck   # instances and taps of build/block/.../6_final.def
     signoff run signoff/gbhv.toml --only routed
 
-The table gives the figures of the run described in the closing line of this section. The instance count is signoff's ``routed_instances``; the areas and the wire length come from the flow's ``6_report.json`` and ``5_2_route.json`` in ``build/block/logs/gbhv/fanout/base``.
+The table gives the figures of the run named below it. The instance count is signoff's ``routed_instances``; the areas and the wire length come from the flow's ``6_report.json`` and ``5_2_route.json`` in ``build/block/logs/gbhv/fanout/base``.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ The table gives the figures of the run described in the closing line of this sec
    * - router violations
      - 0
 
-These figures come from ``make block`` at commit COMMIT on eight cores, and the flow is seeded (``OR_SEED = 1``). On two cores (``taskset -c 0,1``) the same ``make block`` took 44 s.
+These figures come from the fresh-clone CI run of commit 13bfe0d on two cores (``taskset -c 0,1``), in which ``make block`` took 37 s. The flow is seeded (``OR_SEED = 1``), and an eight-core run of the same commit wrote the same final DEF.
 
 The instance check
 ------------------

@@ -19,6 +19,8 @@ export LIB_FILES = $($(CORNER)_LIB_FILES) $(ADDITIONAL_LIBS)
 
 # Keep the physical cells out of synthesis and repair
 export DONT_USE_CELLS += gbhv__tap_2 gbhv__fill_1
+
+# synthesis, for blocks that start from RTL
 export MIN_BUF_CELL_AND_PORTS = gbhv__clkbuf_8 A X
 export ABC_DRIVER_CELL = gbhv__inv_1
 export ABC_LOAD_IN_FF = 5

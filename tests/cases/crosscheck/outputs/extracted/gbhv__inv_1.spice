@@ -1,9 +1,0 @@
-* gbhv__inv_1, reduced for the cross-check tests
-.subckt gbhv__inv_1 A Y VGND VNB VPB VPWR
-X0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.3975 pd=3.53 as=0.3975 ps=3.53 w=1.5 l=0.5
-X1 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 ad=0.19875 pd=2.03 as=0.19875 ps=2.03 w=0.75 l=0.5
-Cw0 A VGND 1e-16
-Cw1 A Y 1e-16
-Cw2 VPWR Y 2e-16
-Cw3 VGND VPWR 5e-16
-.ends gbhv__inv_1

@@ -75,23 +75,4 @@ std::shared_ptr<Cell> abutmentArray() {
     return cell;
 }
 
-const std::vector<std::string>& cellNames() {
-    static const std::vector<std::string> names = {"gbhv__inv_1",  "gbhv__inv_4",
-                                                   "gbhv__clkbuf_8", "gbhv__tap_2",
-                                                   "gbhv__fill_1", "gbhv__abut_array"};
-    return names;
-}
-
-bool isRowCell(const std::string& name) { return name != "gbhv__abut_array"; }
-
-std::shared_ptr<Cell> build(const std::string& name) {
-    if (name == "gbhv__inv_1") return inv1();
-    if (name == "gbhv__inv_4") return inv4();
-    if (name == "gbhv__clkbuf_8") return clkbuf8();
-    if (name == "gbhv__tap_2") return tap2();
-    if (name == "gbhv__fill_1") return fill1();
-    if (name == "gbhv__abut_array") return abutmentArray();
-    throw std::invalid_argument("unknown cell " + name);
-}
-
 }  // namespace gb::cells

@@ -29,9 +29,9 @@ std::shared_ptr<Cell> abutmentArray();
 
 // Every cell the generator knows, library cells first
 const std::vector<std::string>& cellNames();
-bool isRowCell(const std::string& name);
 
-// Throws std::invalid_argument for a name it does not know
+// Both throw std::invalid_argument for a name they do not know
+bool isRowCell(const std::string& name);
 std::shared_ptr<Cell> build(const std::string& name);
 
 }  // namespace gb::cells

@@ -139,6 +139,8 @@ def test_tap_end_option(end, problems):
     ("wrong_count", "tiny.v", "tiny.lef", "COMPONENTS gives 11, but 10 entries follow"),
     ("no_rows", "tiny.v", "tiny.lef", "has no ROW lines"),
     ("garbled_row", "tiny.v", "tiny.lef", "line 9: cannot read the ROW line"),
+    ("stray_end", "tiny.v", "tiny.lef", "stray_end.def.txt line 9: END FOO closes nothing"),
+    ("component_typo", "tiny.v", "tiny.lef", "line 22: cannot read 'END COMPONENT' in COMPONENTS"),
     ("no_units", "tiny.v", "tiny.lef", "has no UNITS DISTANCE MICRONS line"),
     ("no_components", "tiny.v", "tiny.lef", "has no COMPONENTS section"),
     ("clean", "tiny_garbled.v", "tiny.lef", "tiny_garbled.v line 10: cannot read 'gbhv__inv_4 u_b"),

@@ -45,6 +45,11 @@ FAULTS = {
     "missing_measure": ("gbhv__inv_1", {"STANDIN_LOG": LOG, "STANDIN_BLOCK": SLEW_BLOCK,
                                         "STANDIN_MEASURE": "d1_3", "STANDIN_LINE": ""},
                         ["measure d1_3"]),
+    # a later d1_3 that still grows with load, so only the repeat can fail the run
+    "repeated_measure": ("gbhv__inv_1", {"STANDIN_LOG": LOG, "STANDIN_BLOCK": SLEW_BLOCK,
+                                         "STANDIN_MEASURE": "d1_3",
+                                         "STANDIN_LINE": "d1_3 = 1.281168e-10\nd1_3 = 1.3e-10"},
+                         ["measure d1_3 is printed twice"]),
 }
 PASSING = ("gbhv__inv_1", {"STANDIN_LOG": LOG}, [])
 
@@ -57,6 +62,7 @@ POINTS = {
     "garbled_value": ["slew 0.2 ns", "load 0.008 pF"],
     "nan_value": ["slew 0.2 ns", "load 0.045 pF"],
     "missing_measure": ["slew 0.2 ns", "load 0.008 pF"],
+    "repeated_measure": ["slew 0.2 ns", "load 0.008 pF"],
 }
 
 # expected misses

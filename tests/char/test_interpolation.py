@@ -1,9 +1,12 @@
 """Interpolation study tests"""
 
 import json
+import re
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -35,6 +38,24 @@ def test_plane_is_exact():
     relative, error, _ = interpolation.worst(grid, between, "cell_rise")
     assert relative == pytest.approx(0, abs=1e-12)
     assert error == pytest.approx(0, abs=1e-12)
+
+
+def kinked(slew, load):
+    """Piecewise linear in each index, with the slope changing at the middle grid point."""
+    return (0.05 + float(np.interp(slew, SLEWS, [0.1, 0.3, 0.4]))
+            + float(np.interp(load, LOADS, [0.0, 0.1, 0.14])))
+
+
+def test_first_interval_is_interpolated_not_extrapolated():
+    print("checking a point in the first interval of both indices uses that interval")
+    grid = result(SLEWS, LOADS, shape=kinked)
+    assert interpolation.bilinear(SLEWS, LOADS, grid["cell_rise"], 0.15, 0.015) == \
+        pytest.approx(kinked(0.15, 0.015), abs=1e-12)
+    relative, error, where = interpolation.worst(grid, result([0.15], [0.015], shape=kinked),
+                                                 "cell_rise", "absolute")
+    assert where == (0.15, 0.015)
+    assert error == pytest.approx(0, abs=1e-12)
+    assert relative == pytest.approx(0, abs=1e-12)
 
 
 def test_point_outside_the_table_fails():
@@ -97,3 +118,40 @@ def test_missing_result_fails(tmp_path, capsys):
                                "--corner", "tt_025C_3v30", "gbhv__inv_1"])
     assert code == 1
     assert "FAIL  gbhv__inv_1 at tt_025C_3v30" in capsys.readouterr().out
+
+
+# damaged grid results
+
+def damage_table(data, folder):
+    del data["cell_fall"]
+    (folder / "result.json").write_text(json.dumps(data))
+
+
+def damage_value(data, folder):
+    data["rise_transition"][1][2] = "n/a"
+    (folder / "result.json").write_text(json.dumps(data))
+
+
+def damage_file(data, folder):
+    (folder / "result.json").write_text(json.dumps(data)[:200])
+
+
+@pytest.mark.parametrize("damage, message", [
+    (damage_table, r"FAIL  gbhv__inv_1: cell_fall: 'cell_fall'$"),
+    (damage_value, r"FAIL  gbhv__inv_1: rise_transition: could not convert string to float: 'n/a'$"),
+    (damage_file, r"FAIL  gbhv__inv_1 at tt_025C_3v30: .* line 1 column \d+"),
+], ids=["missing_table", "word_in_table", "cut_file"])
+def test_unreadable_table_fails_the_run(tmp_path, damage, message):
+    print(f"checking {damage.__name__} ends the run with a plain error")
+    for run, slews, loads in (("grid", SLEWS, LOADS), ("between", [0.15, 0.3], [0.015, 0.03])):
+        folder = tmp_path / run / "tt_025C_3v30" / "gbhv__inv_1"
+        folder.mkdir(parents=True)
+        (folder / "result.json").write_text(json.dumps(result(slews, loads)))
+    damage(result(SLEWS, LOADS), tmp_path / "grid" / "tt_025C_3v30" / "gbhv__inv_1")
+    run = subprocess.run([sys.executable, str(ROOT / "char" / "interpolation.py"),
+                          "--grid", str(tmp_path / "grid"), "--between", str(tmp_path / "between"),
+                          "--corner", "tt_025C_3v30", "gbhv__inv_1"],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert re.search(message, run.stdout, re.M), run.stdout
+    assert "Traceback" not in run.stderr, run.stderr

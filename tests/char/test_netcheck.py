@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "char" / "netcheck.py"
 CASES = ROOT / "tests" / "cases" / "netcheck"
 
+sys.path.insert(0, str(ROOT / "char"))
+import netcheck  # noqa: E402
+
 
 def run(*cells):
     return subprocess.run([sys.executable, str(SCRIPT), "--manifests", str(CASES / "manifest"),
@@ -44,7 +47,11 @@ PASSING = [
     "nc_upper_case",
     "nc_no_devices",
     "nc_array",
+    "nc_end_card",
 ]
+
+# diodes found exactly 1% over the drawn area or perimeter
+DIODE_LIMIT = {"nc_diode_area_0100": "area", "nc_diode_perimeter_0100": "perimeter"}
 
 FAILING = {
     # drawn length and device kind
@@ -61,6 +68,7 @@ FAILING = {
     "nc_diode_perimeter_0101": ["diode D1", "perimeter=3.9596", "perimeter=4 um"],
     "nc_diode_missing": ["diode D1", "missing from the netlist"],
     "nc_diode_extra": ["diode X2", "not in the manifest"],
+    "nc_manifest_diode_width": ["manifest D1 (sky130_fd_pr__diode_pw2nd_11v0) has w_um, which its kind does not take"],
 
     # split transistors
     "nc_split_width": ["MN1", "split across its width", "nfet_01v8 w=0.25 l=0.5 on Y A VGND VNB", "nfet_g5v0d10v5 w=0.5 l=0.5 on Y A VGND VNB"],
@@ -90,6 +98,9 @@ FAILING = {
     "nc_no_model": ["line 4", "X1"],
     "nc_source": ["V1 is no transistor"],
     "nc_duplicate_name": ["second element named X0"],
+    "nc_include": ["line 5", "unexpected card inside .subckt nc_include: '.include extra.spice'"],
+    "nc_outside_subckt": ["line 7 lies outside every .subckt", "'X2 Y A VGND VNB sky130_fd_pr__nfet_01v8"],
+    "nc_three_terminals": ["line 5", "transistor X2 has 3 terminals, not 4"],
 
     # missing and garbled manifests
     "nc_missing_manifest": ["no manifest", "nc_missing_manifest.json"],
@@ -121,6 +132,22 @@ def test_fails(cell):
     text = "\n".join(faults(result, cell))
     for words in FAILING[cell]:
         assert words in text, f"{words!r} not in:\n{result.stdout}"
+
+
+@pytest.mark.parametrize("cell", sorted(DIODE_LIMIT))
+def test_diode_on_the_tolerance_passes(cell):
+    measure = DIODE_LIMIT[cell]
+    drawn, _ = netcheck.read_manifest(CASES / "manifest" / f"{cell}.json", cell)
+    _, elements, _, _ = netcheck.read_netlist(CASES / "extracted" / f"{cell}.spice", cell)
+    wanted = getattr(next(device for device in drawn if not device.fingers), measure)
+    found = getattr(next(element for element in elements if isinstance(element, netcheck.Diode)), measure)
+
+    # check that float rounding leaves the case exactly on the limit
+    assert abs(found - wanted) == netcheck.DIODE_TOLERANCE * abs(wanted), (found, wanted)
+
+    result = run(cell)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert f"PASS  {cell}: 2 transistor units and 1 diode match the manifest" in result.stdout.splitlines()
 
 
 def test_split_names_only_split():
@@ -164,7 +191,7 @@ def test_all_passing_exits_zero():
 
 
 def test_every_case_is_listed():
-    listed = {*PASSING, *FAILING, *SWAPPED, "nc_split_five", "nc_hierarchical"}
+    listed = {*PASSING, *DIODE_LIMIT, *FAILING, *SWAPPED, "nc_split_five", "nc_hierarchical"}
     found = {path.stem for folder in ("manifest", "extracted") for path in (CASES / folder).iterdir()}
     assert found == listed
 

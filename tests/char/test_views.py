@@ -114,6 +114,7 @@ def test_reader_reads_a_good_file():
     ("unclosed.lib", "group library gbhv__tt_025C_3v30 is not closed"),
     ("no_value.lib", "attribute area has no value"),
     ("trailing.lib", "text after the library group"),
+    ("repeated.lib", "cell gbhv__inv_1: attribute area is given twice"),
 ])
 def test_reader_fails_on_a_garbled_file(name, words):
     with pytest.raises(liberty.LibertyError, match=words):

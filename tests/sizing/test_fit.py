@@ -238,6 +238,19 @@ def test_missing_or_garbled_corner_fails_the_search(damage, message):
         sizing.search(REFERENCE, damaged, corners, 3)
 
 
+def test_unreadable_dcd_is_caught_before_the_ranking():
+    corners, offsets, slopes = read_model()
+    evaluate = linear_evaluate(corners, offsets, slopes)
+
+    def damaged(runs):
+        results = evaluate(runs)
+        results["iteration_0"]["sf_025C_3v30"] = float("nan")
+        return results
+
+    with pytest.raises(SizingError, match=r"^iteration_0: a DCD value is not a number$"):
+        sizing.search(REFERENCE, damaged, corners, 3)
+
+
 # whole runs with a stand-in for ngspice
 
 def tree_output(high_ps):

@@ -162,6 +162,7 @@ def test_generated_schematic_reads_back(tmp_path):
     ("unequal_fingers.spice", "unequal"),
     ("wrong_ports.spice", "ports"),
     ("short_length.spice", "l=0.45"),
+    ("three_stages.spice", "expected two stages"),
 ])
 def test_bad_schematic_fails(case, message):
     with pytest.raises(SizingError, match=message):
@@ -172,6 +173,15 @@ def test_committed_candidate_table_reads():
     candidates = sizing.read_candidates(sizing.CANDIDATES)
     assert candidates[0].name == "first_sizing"
     assert any(c.from_cells for c in candidates)
+
+
+def test_candidate_sizes_come_from_their_own_columns():
+    candidates = sizing.read_candidates(CASES / "distinct_widths.txt")
+    assert candidates[0].stages == {
+        "gbhv__clkbuf_8": [Stage(3, 0.45, 1.4), Stage(8, 0.5, 1.2)],
+        "gbhv__clkbuf_16": [Stage(5, 0.55, 1.3), Stage(16, 0.6, 1.1)],
+    }
+    assert candidates[1].from_cells and candidates[1].stages is None
 
 
 @pytest.mark.parametrize("case, message", [
@@ -243,6 +253,18 @@ def test_incomplete_output_fails_the_run(tmp_path, monkeypatch, capsys):
     arguments = fake_run(tmp_path, monkeypatch, "pass.out")
     assert sizing.main(arguments) == 1
     assert "first_sizing at ss_100C_3v00: measure high_1 missing" in capsys.readouterr().err
+
+
+def test_missing_cell_file_fails_the_run(tmp_path, monkeypatch, capsys):
+    standin.install(sizing, tmp_path, monkeypatch, "exit 1\n")
+    missing = tmp_path / "gbhv__clkbuf_16.spice"
+    monkeypatch.setattr(sizing, "CELL_CLKBUF_16", missing)
+    arguments = ["--only", "chosen", "--corners", "ss_100C_3v00", "--jobs", "1",
+                 "--build", str(tmp_path / "build")]
+    assert sizing.main(arguments) == 1
+    error = capsys.readouterr().err
+    assert f"sizing: FAILED: chosen: {missing} is missing" in error.splitlines()
+    assert "Traceback" not in error
 
 
 def test_garbled_template_fails(monkeypatch):

@@ -2,7 +2,7 @@
 # Install missing packages
 set -e
 # time: the flow in $FLOW_HOME runs each of its steps under /usr/bin/time
-packages="cmake g++ make patch libboost-dev libeigen3-dev libgtest-dev time"
+packages="ccache cmake g++ make patch libboost-dev libeigen3-dev libgtest-dev time"
 missing=""
 for package in $packages; do
   dpkg -s "$package" > /dev/null 2>&1 || missing="$missing $package"

@@ -263,7 +263,8 @@ def deck(cell, corner, ports, netlist, pdk_root):
 def run_ngspice(folder, text, label):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.spice").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset rndseed=1\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n"
+                                       "set num_threads=1\nset rndseed=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,

@@ -201,7 +201,7 @@ def run_ngspice(folder, deck_text, label):
     """Run one deck in its own folder and return what ngspice printed."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.spice").write_text(deck_text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     command = ["ngspice", "-b", "deck.spice"]
     (folder / "command").write_text("OMP_NUM_THREADS=1 " + " ".join(command) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -658,6 +658,10 @@ def main(argv=None):
     parser.add_argument("--move-limit", type=float, default=MOVE_LIMIT,
                         help="largest change of a width in one fit iteration, um")
     args = parser.parse_args(argv)
+
+    # Take the run folder as an absolute path, because each ngspice run starts in a folder of its
+    # own and reads the generated schematics by the path written into its deck
+    args.build = args.build.resolve()
 
     start = time.monotonic()
     try:

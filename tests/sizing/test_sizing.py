@@ -272,3 +272,20 @@ def test_garbled_template_fails(monkeypatch):
     corner = sizing.Corner("tt_025C_3v30", "tt", 3.3, 25.0)
     with pytest.raises(SizingError, match="cannot fill in"):
         sizing.render(CASES / "garbled_template.spice", corner)
+
+
+def test_relative_build_folder_reaches_the_schematics(tmp_path, monkeypatch):
+    # a stand-in that fails the way ngspice does on an include it cannot open
+    script = ('for file in $(sed -n "s/^\\.include //p" deck.spice); do\n'
+              '  [ -f "$file" ] || { echo "Error: Could not find include file $file"; exit 1; }\n'
+              'done\n'
+              'echo "includes found"\n'
+              'exit 1\n')
+    standin.install(sizing, tmp_path, monkeypatch, script)
+    monkeypatch.chdir(tmp_path)
+    arguments = ["--only", "first_sizing", "--corners", "tt_025C_3v30", "--jobs", "1",
+                 "--build", "relative/build"]
+    assert sizing.main(arguments) == 1
+    log = (tmp_path / "relative" / "build" / "first_sizing" / "tt_025C_3v30" / "ngspice.log").read_text()
+    assert "includes found" in log, log
+

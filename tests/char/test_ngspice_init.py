@@ -1,4 +1,4 @@
-"""Characteriser ngspice settings"""
+"""ngspice settings of the project's runs"""
 
 import os
 import sys
@@ -11,10 +11,16 @@ KIT_INIT = "sky130A/libs.tech/ngspice/spinit"
 KIT = os.environ.get("PDK_ROOT")
 
 sys.path.insert(0, str(ROOT / "char"))
+sys.path.insert(0, str(ROOT / "benches" / "sizing"))
 import characterise  # noqa: E402
+import sizing  # noqa: E402
 
-# the kit's own settings, one thread and a fixed seed
-EXPECTED = {"ngbehavior": "hsa", "ng_nomodcheck": "", "num_threads": "1", "rndseed": "1"}
+# the kit's own settings and one thread; the characteriser also fixes its seed
+EXPECTED = {
+    "characterise": {"ngbehavior": "hsa", "ng_nomodcheck": "", "num_threads": "1", "rndseed": "1"},
+    "sizing": {"ngbehavior": "hsa", "ng_nomodcheck": "", "num_threads": "1"},
+}
+RUNNERS = [(runner, name) for runner, names in EXPECTED.items() for name in names]
 
 
 def read_settings(text, source):
@@ -31,9 +37,8 @@ def read_settings(text, source):
     return settings
 
 
-@pytest.fixture
-def seen(tmp_path, monkeypatch):
-    """The settings that a stand-in ngspice finds in the folder it is started in."""
+def seen(runner, tmp_path, monkeypatch):
+    """The settings that a stand-in ngspice finds in the folder the runner starts it in."""
     tools = tmp_path / "bin"
     tools.mkdir()
     standin = tools / "ngspice"
@@ -41,23 +46,27 @@ def seen(tmp_path, monkeypatch):
     standin.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
 
-    print("running the characteriser's ngspice step with a stand-in")
-    log = characterise.run_ngspice(tmp_path / "run", "* empty deck\n.end\n", "stand-in run")
+    print(f"running the {runner} ngspice step with a stand-in")
+    module = {"characterise": characterise, "sizing": sizing}[runner]
+    log = module.run_ngspice(tmp_path / "run", "* empty deck\n.end\n", "stand-in run")
     return read_settings(log, "the run folder's .spiceinit")
 
 
-@pytest.mark.parametrize("name", EXPECTED)
-def test_run_folder_sets(seen, name):
-    assert name in seen, f"{name} is not set, settings found: {seen}"
-    assert seen[name] == EXPECTED[name]
+@pytest.mark.parametrize("runner, name", RUNNERS)
+def test_run_folder_sets(runner, name, tmp_path, monkeypatch):
+    settings = seen(runner, tmp_path, monkeypatch)
+    assert name in settings, f"{name} is not set, settings found: {settings}"
+    assert settings[name] == EXPECTED[runner][name]
 
 
-def test_every_kit_setting_is_made(seen):
+@pytest.mark.parametrize("runner", EXPECTED)
+def test_every_kit_setting_is_made(runner, tmp_path, monkeypatch):
     assert KIT, "PDK_ROOT is not set, so the kit's settings cannot be read"
     path = Path(KIT) / KIT_INIT
     assert path.is_file(), f"the kit has no {path}"
     kit = read_settings(path.read_text(), path)
     assert kit, f"{path} sets nothing"
     print(f"kit settings: {kit}")
+    settings = seen(runner, tmp_path, monkeypatch)
     for name, value in kit.items():
-        assert seen.get(name) == value, f"the kit sets {name}={value}, the run has {seen.get(name)}"
+        assert settings.get(name) == value, f"the kit sets {name}={value}, the run has {settings.get(name)}"

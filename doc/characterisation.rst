@@ -132,10 +132,54 @@ Running it
      - writes ``build/verilog/CELL.v`` from the typical Liberty (``char/verilog.py``)
    * - ``make views``
      - all three, then copies the Liberty and Verilog into ``lib/`` and ``verilog/``
-   * - ``make crosscheck``
-     - compares three figures with hand calculations and a plain transient (``char/crosscheck.py``)
 
 ``char/cells.toml`` holds each cell's function, loads and settling time. One ngspice deck is written for each cell and corner in ``build/char/CORNER/CELL/deck.spice``. It loads the kit's combined model library once, runs two operating points for leakage and then loops over the seven slews in a ``.control`` block. Each transient drives eight copies of the cell from the same straight ramp: copy 0 carries the middle load and has its own input source and supply for the pin capacitance, and copies 1 to 7 carry the seven loads, each with its own supply for the energy. The input rises, is held, falls and is held again, so one transient gives both edges. The step limit is 10 ps.
+
+Each run folder gets a ``.spiceinit`` with the kit's own ngspice settings (``ngbehavior=hsa`` and ``ng_nomodcheck``, as in the kit's ``libs.tech/ngspice/spinit``), one thread and ``rndseed=1``. Sign-off's runs use the same settings, so both simulate the same models.
+
+Kit settings
+------------
+
+``ngbehavior=hsa`` changes the model bin that ngspice picks for an nFET exactly 0.75 um wide. Without it a 0.75 um finger of ``nfet_g5v0d10v5`` at L = 0.5 um runs on ``nhv_model.56`` (0.42 to 0.75 um), and with it on ``nhv_model.49`` (0.75 to 1.0 um). The two bins agree at tt and differ by about 0.5% of drain current at ss and ff. Only ``gbhv__inv_1`` and ``gbhv__inv_4`` have 0.75 um nFETs, so only they move. ``gbhv__clkbuf_8`` (0.42 um nFETs) gives the same figures to the last digit at every corner, and ``ng_nomodcheck`` alone changed no figure. These are the figures of ``gbhv__inv_1`` at input transition 0.2 ns and 0.02 pF, from ``char/characterise.py --jobs 2`` on commit ce6d3c8 without and with the settings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - figure
+     - tt_025C_3v30
+     - ss_100C_3v00
+     - ff_n40C_3v60
+   * - ``cell_rise`` (ps)
+     - 244.79, unchanged
+     - 307.27 to 307.28
+     - 199.31 to 199.33
+   * - ``cell_fall`` (ps)
+     - 210.90, unchanged
+     - 273.73 to 274.77
+     - 171.90 to 171.54
+   * - ``rise_transition`` (ps)
+     - 236.71, unchanged
+     - 317.92, unchanged
+     - 181.84 to 181.82
+   * - ``fall_transition`` (ps)
+     - 192.15, unchanged
+     - 261.42 to 262.26
+     - 155.64 to 155.36
+   * - rise and fall internal energy (fJ)
+     - 40.579 and -8.111, unchanged
+     - 32.908 to 32.912 and -6.479 to -6.490
+     - 51.596 to 51.631 and -8.514 to -8.475
+   * - A rise and fall capacitance (fF)
+     - 4.2926 and 4.2857, unchanged
+     - 4.2052 and 4.1990, unchanged
+     - 4.3911 to 4.3912 and 4.3839 to 4.3841
+   * - leakage ``!A`` and ``A`` (pW)
+     - 11.838 and 0.0315, unchanged
+     - 156.19 to 158.02 and 2.165, unchanged
+     - 0.3595 to 0.3607 and 0.0133, unchanged
+
+Over every table entry the largest change is 10.0 ps at ss and 4.8 ps at ff, both in the falling delay of ``gbhv__inv_1`` at 3 ns and 0.2 pF (0.4% of 2.74 ns and 0.3% of 1.75 ns). Counting only entries of at least a tenth of their table's largest value, no entry moved by more than 2.0%.
 
 The run fails, naming the cell, the corner and the point, when ngspice exits with an error or prints one, when a measure fails, is missing or cannot be read, when an output has not settled within 2% of its rail before the next edge, or when a delay table does not grow with load at every slew. One ngspice process runs per worker, with one thread, and there are as many workers as cores the process may use (``--jobs`` sets another number).
 
@@ -172,50 +216,9 @@ Verilog
 
 Each model in ``verilog/`` has the cell's ports in LEF order, a continuous assignment for the function and a ``specify`` block. The delays in the block are the typical Liberty's ``cell_rise`` and ``cell_fall`` at input transition 0.2 ns and the fourth load of the cell's index (0.02 pF for ``gbhv__inv_1``, 0.08 pF for the other two). The first lines of each file state the point.
 
-Cross-checks
-------------
+Checks of the figures
+---------------------
 
-``make crosscheck`` (``char/crosscheck.py``) compares three kinds of figure with an independent value at one point each, at tt. The hand values read the oxide thickness, overlap and junction parameters of the g5v0d10v5 devices from the kit's model cards at run time. The delay comparison runs its own ngspice deck of one ``gbhv__clkbuf_8`` with a PWL ramp and measures the crossings in NumPy, not with ``meas``.
+Sign-off's arcs check (``signoff run signoff/gbhv.toml``) simulates the Liberty figures again in fresh ngspice runs of the same extracted netlists, with its own decks. It compares each delay and transition table at one grid point and at any sharp bend, within 5% or 2 ps, and each pin capacitance, the leakage states and each pin's rise plus fall internal energy, within a factor of 1.35. The project keeps no second simulation of these figures. The fault ``liberty_swapped_edges`` swaps ``cell_rise`` and ``cell_fall`` in the Liberty writer, and arcs must fail on it.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 13 13 12 12 20
-
-   * - figure
-     - characterised
-     - independent
-     - agreement
-     - bound
-     - independent value
-   * - ``gbhv__inv_1`` A, rise capacitance
-     - 4.293 fF
-     - 3.784 fF
-     - ratio 1.134
-     - 1/1.4 to 1.4
-     - Cox W L of both gates plus the extracted wiring on A
-   * - ``gbhv__inv_1`` A, fall capacitance
-     - 4.286 fF
-     - 3.784 fF
-     - ratio 1.133
-     - 1/1.4 to 1.4
-     - the same
-   * - ``gbhv__inv_1`` rise plus fall energy, 0.02 ns, 0.001 pF
-     - 27.59 fJ
-     - 26.84 fJ
-     - ratio 1.028
-     - 1/1.4 to 1.4
-     - C V\ :sup:`2` of Y: wiring, drain junctions at zero bias, and twice the wiring and gate overlap to A
-   * - ``gbhv__clkbuf_8`` rising delay, 0.2 ns, 0.4 pF
-     - 687.01 ps
-     - 687.00 ps
-     - +0.01 ps
-     - 3 ps
-     - plain transient
-   * - ``gbhv__clkbuf_8`` falling delay, 0.2 ns, 0.4 pF
-     - 737.20 ps
-     - 737.18 ps
-     - +0.02 ps
-     - 3 ps
-     - plain transient
-
-The hand capacitance leaves out the overlap and Miller charge, so it reads about 12% low. The hand energy leaves out short-circuit current and channel charge, which add, and the fall of junction capacitance with reverse bias and the charge returned at a fast edge, which subtract, so its close agreement is partly a cancellation. A bound of 1.4 either way still puts a factor of two outside. The delay point is chosen where rise and fall differ by 50 ps, and the script refuses a point where they differ by less than twice the bound, so a swapped edge cannot pass. The figures above are from ``make crosscheck`` in the same ``.ci/run`` of commit bddae8c.
+Sign-off does not compare values between grid points. The interpolation study above compared the tables with runs at the midpoints between grid points. The tests in ``tests/char`` run the characteriser's failure paths on a stand-in ngspice.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), and rows 20 to 24 while the platform and the routed block were built (issue 5). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
+This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), and rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - A buffer path balanced for equal rise and fall at tt shows about +20 ps of duty-cycle distortion at sf and -20 ps at fs in a lumped probe, because the first inverter's switching point moves by about 127 mV between the skewed corners. The first sizing (pFET twice the nFET) gives over 50 ps at tt. Either way the 15 ps limit fails.
      - medium
      - The clock cells are sized for the smallest worst-case distortion over all five corners, on schematics, before clkbuf_8 is drawn. The limit stays, and a miss after three recorded attempts is listed.
-     - The five-corner schematic study in doc/sizing.rst. The first sizing gave 55.5 ps at tt and 76.6 ps at sf. The chosen sizing gives at most 4.2 ps at any corner (-4.2 ps at ss), from ``benches/sizing/sizing.py --only chosen``. Not built yet: the trim on the extracted path and the dcd spec rows, with the macro's benches.
+     - The five-corner schematic study in doc/sizing.rst. The first sizing gave 55.5 ps at tt and 76.6 ps at sf. The chosen sizing gives at most 4.7 ps at any corner (-4.7 ps at ss) with the kit's ngspice settings, from ``benches/sizing/sizing.py --only chosen``. Not built yet: the trim on the extracted path and the dcd spec rows, with the macro's benches.
    * - 5
      - The planned stretch row for the quiet supply put ripple on VPWR. Because all final drivers sit on VPWR, skew moves the same with or without the split, even with the marker fault planted. A separate source on VPWRQ would drive about 29 A through the 12 mohm straps.
      - medium
@@ -81,7 +81,7 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - A schematic probe of the root, branch and final path with the first sizing (first stages as inv_2 and inv_4, P/N ratio 2 in every stage) gave 54 ps of distortion at tt, 65 at ss, 41 at ff, 73 at sf and 35 at fs. 0.1 of P/N ratio in a first stage moved the typical figure by about 12 ps, so layout parasitics alone can undo a schematic optimum.
      - high
      - Every finger width is a parameter of the generator on the 5 nm grid. The ratios are chosen on schematics now and trimmed on the extracted path after the first layout of clkbuf_16.
-     - doc/sizing.rst, which ran the first sizing again (55.5, 67.6, 40.7, 76.6 and 34.2 ps) and shows how steep the optimum is: 0.05 um more on the output nFET of clkbuf_8 moves the typical figure by -30 ps. Not built yet: the trim on the extracted path.
+     - doc/sizing.rst, which ran the first sizing again (55.5, 67.0, 41.0, 76.6 and 34.2 ps with the kit's ngspice settings) and shows how steep the optimum is: 0.05 um more on the output nFET of clkbuf_8 moves the typical figure by -30 ps. Not built yet: the trim on the extracted path.
    * - 15
      - The split-transistor fault splits the nFET of inv_1 along its length, not its width. Magic extracts an nfet_01v8 and an nfet_g5v0d10v5, each 0.75 by 0.25 um, one with both ends on Y and one with both on VGND. ``signoff extract`` writes no netlist for a cell that fails LVS, so the extracted-netlist check never sees the planted fault's netlist.
      - low
@@ -132,6 +132,26 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - high
      - The platform also places gbhv__tap_2 at both ends of every row (``-endcap_master``).
      - The tap part of ``make blockcheck``, with pytest cases at 14 and 28 um and one DEF unit past each.
+   * - 25
+     - ``char/crosscheck.py`` compared input capacitance, internal energy and one delay of gbhv__clkbuf_8 with hand values and a second ngspice run. Signoff's arcs check already simulates each of these kinds of figure again, so the script was a second simulation of what sign-off checks. It also kept a reduced copy of kit model data in the tests, and its fault rebuilt the Liberty in every CI run.
+     - low
+     - The script, its tests, fixtures, make target and fault entry are removed. The Liberty figures are judged by arcs alone.
+     - signoff's arcs check, and the fault liberty_swapped_edges (arcs).
+   * - 26
+     - Two random-draw probes of the project's own checks (60 mutants at seed 20261220, 30 at seed 20261221) left 18 behaviours with no test. Among them, a stray ``END FOO`` in a DEF hid the next ROW from the tap check, a manifest diode with a stray ``w_um`` was dropped, ``.include`` and a three-terminal transistor were accepted in an extracted netlist, a repeated measure or Liberty attribute took the later value, the sizing study read a pFET width from the wrong field, and the interpolation study extrapolated from the second interval where it should interpolate in the first.
+     - medium
+     - No check was wrong. A pytest case was written for each behaviour, and each was run against a copy of its script with the guard removed or changed, where it failed.
+     - The cases stray_end and component_typo in tests/blocks; nc_manifest_diode_width, nc_include, nc_end_card, nc_outside_subckt, nc_three_terminals, nc_diode_area_0100 and nc_diode_perimeter_0100 in tests/char/test_netcheck.py; repeated_measure in tests/char/test_characterise.py; repeated.lib in tests/char/test_views.py; the new cases in tests/sizing, tests/char/test_interpolation.py and tests/char/test_verilog.py.
+   * - 27
+     - The characteriser and the sizing study ran ngspice without the kit's settings (``ngbehavior=hsa`` and ``ng_nomodcheck``), which sign-off's runs use. ``ngbehavior=hsa`` picks another model bin for an nFET exactly 0.75 um wide, so the project's figures and sign-off's came from different models at ss and ff. The falling delay of gbhv__inv_1 at 0.2 ns and 0.02 pF moved by 1.04 ps at ss, and the chosen sizing's worst distortion from -4.2 to -4.7 ps at ss.
+     - medium
+     - Every ngspice run of the project writes the kit's settings into its run folder's ``.spiceinit``. The Liberty files and doc/sizing.rst were made again with them. The set-up time of these decks, which hold at most 192 devices, did not change measurably.
+     - tests/char/test_ngspice_init.py and tests/sizing/test_sizing_ngspice_init.py, which read the settings that a stand-in ngspice finds in the run folder and compare them with the kit's own file, and the ``[[rebuilt]]`` check of the Liberty files.
+   * - 28
+     - The planted faults rebuilt the generator from nothing in each copy of the project, because a CMake build made for another folder is removed. On two cores the ten faults took 426 s of ``.ci/run`` at commit ce6d3c8, and each ``make cells`` build of a fault took 56 to 74 s.
+     - medium
+     - The generator is compiled through ccache, with the cache in ``build/ccache`` and ``CCACHE_BASEDIR`` set to the checkout, so the copy that sign-off makes carries a warm cache and compiles only the sources its patch changes. What each fault builds is unchanged.
+     - FAULTS_AFTER
 
 The split-transistor fault is a fault of the specification rather than a review case. The patch tests/faults/split_hv_transistor.patch moves the thick-oxide edge across the nFET gate of gbhv__inv_1, so part of the device extracts as a thin-oxide transistor, and lvs must fail on it.
 

@@ -26,7 +26,6 @@ You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 k
     make char       # characterise every cell at every corner in ngspice
     make liberty    # write build/lib from the characterisation results
     make verilog    # write build/verilog from the typical Liberty
-    make crosscheck # characterised figures against hand calculations and a plain transient
     make roundtrip  # each .mag read by Magic, written as GDS and compared with the generator's GDS
     make lef        # copy freshly built LEF into lef/ after a layout change
     make views      # characterise again and copy Liberty and Verilog into lib/ and verilog/
@@ -34,6 +33,8 @@ You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 k
     make block      # place and route blocks/fanout in build/block
     make blockcheck # routed instances against the netlist, taps against the tap policy
     make picture    # draw doc/fanout.png from the routed GDS with KLayout
+
+The generator is compiled through ccache, with its cache in `build/ccache` and paths taken relative to the checkout. A copy of the checkout with its `build/` folder, such as the copy in which sign-off plants each fault, then compiles only the sources that differ.
 
 `make` writes these views for every cell:
 
@@ -49,7 +50,7 @@ You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 k
 
 `make netcheck` runs `signoff extract` and then `char/netcheck.py`, which fails when an extracted device is missing or extra, is not a g5v0d10v5 device, has L under 0.5 um, or is split in two, and when a diode's area and perimeter lack the 1E12 and 1E6 scale factors. `make roundtrip` XORs every conducting and cut layer of the GDS that Magic writes from the .mag against the generator's GDS, and compares Magic's extraction of both with netgen. Implant and marker layers are not compared, because Magic draws them again by its own rules.
 
-`make char` simulates the extracted netlists, never the schematics, at the three corners of the specification. The definitions, index values and run times are in `doc/characterisation.rst`.
+`make char` simulates the extracted netlists, never the schematics, at the three corners of the specification. The definitions, index values and run times are in `doc/characterisation.rst`. Sign-off's arcs check simulates the Liberty figures again in fresh ngspice runs of the same netlists: each delay and transition table at one grid point and at any sharp bend (within 5% or 2 ps), and each pin capacitance, the three leakage states and each pin's rise plus fall internal energy (within a factor of 1.35). The project keeps no second simulation of those figures. The values between grid points are covered by the interpolation study in `doc/characterisation.rst`.
 
 `make platform` copies `platform/gbhv` to `build/platform/gbhv` and adds the kit's technology LEF with the site `gbhv`, the cell LEF, GDS and Liberty just built. `make block` runs the flow on `blocks/fanout` with that copy. The platform, the block and the instance check are described in `doc/block.rst`.
 

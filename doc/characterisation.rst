@@ -186,7 +186,7 @@ The run fails, naming the cell, the corner and the point, when ngspice exits wit
 Run time
 --------
 
-``make char`` prints the time of each run, and ``build/char/CORNER/CELL/result.json`` keeps it. These times come from ``.ci/run`` on a fresh clone of commit bddae8c, pinned to two cores, so two ngspice runs shared them:
+``make char`` prints the time of each run, and ``build/char/CORNER/CELL/result.json`` keeps it. These times come from ``.ci/run`` on fresh clones pinned to two cores, so two ngspice runs shared them. The first figure of each pair is commit ce6d3c8, without the kit's ngspice settings, and the second is commit 3bba3ce, with them. The two runs were made one after the other on the same machine:
 
 .. list-table::
    :header-rows: 1
@@ -197,19 +197,19 @@ Run time
      - ss_100C_3v00 (s)
      - ff_n40C_3v60 (s)
    * - ``gbhv__inv_1``
-     - 11.6
-     - 12.2
-     - 9.6
+     - 12.6, 12.8
+     - 12.3, 15.1
+     - 13.2, 15.8
    * - ``gbhv__inv_4``
-     - 16.5
-     - 19.5
-     - 15.5
+     - 24.6, 27.5
+     - 26.8, 29.4
+     - 25.1, 26.9
    * - ``gbhv__clkbuf_8``
-     - 42.8
-     - 34.8
-     - 32.3
+     - 54.7, 62.3
+     - 56.1, 71.6
+     - 53.6, 58.7
 
-The tap and fill cells take no time. The whole characterisation took 112 s of that run. An ngspice run that only loads the models and solves one operating point of gbhv__clkbuf_8 took 8.8 s on this machine, so most of the time of the small cells goes to loading the models.
+The tap and fill cells take no time. The whole characterisation took 159 s and 177 s of those runs. Run side by side, with the two versions on two cores each and the cores swapped between rounds, it took 159.8 s and 161.6 s, 112.8 s and 108.5 s, and 170.8 s and 160.7 s (without and with the settings). The load on the machine moved the time by up to half from one round to the next, while the two versions of a round differed by at most 6%, in either direction, so no change of run time from the settings can be seen. An ngspice run that only loads the models and solves one operating point of gbhv__clkbuf_8 took 8.8 s on this machine, so most of the time of the small cells goes to loading the models, which the settings do not shorten for decks of this size (at most 192 devices).
 
 Verilog
 -------

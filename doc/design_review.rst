@@ -133,12 +133,12 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - The platform also places gbhv__tap_2 at both ends of every row (``-endcap_master``).
      - The tap part of ``make blockcheck``, with pytest cases at 14 and 28 um and one DEF unit past each.
    * - 25
-     - ``char/crosscheck.py`` compared input capacitance, internal energy and one delay of gbhv__clkbuf_8 with hand values and a second ngspice run. Signoff's arcs check already simulates each of these kinds of figure again, so the script was a second simulation of what sign-off checks. It also kept a reduced copy of kit model data in the tests, and its fault rebuilt the Liberty in every CI run.
+     - A script of the characteriser compared input capacitance, internal energy and one delay of gbhv__clkbuf_8 with hand values and a second ngspice run. Signoff's arcs check already simulates each of these kinds of figure again, so the script was a second simulation of what sign-off checks. It also kept a reduced copy of kit model data in the tests, and its fault rebuilt the Liberty in every CI run.
      - low
      - The script, its tests, fixtures, make target and fault entry are removed. The Liberty figures are judged by arcs alone.
      - signoff's arcs check, and the fault liberty_swapped_edges (arcs).
    * - 26
-     - Two random-draw probes of the project's own checks (60 mutants at seed 20261220, 30 at seed 20261221) left 18 behaviours with no test. Among them, a stray ``END FOO`` in a DEF hid the next ROW from the tap check, a manifest diode with a stray ``w_um`` was dropped, ``.include`` and a three-terminal transistor were accepted in an extracted netlist, a repeated measure or Liberty attribute took the later value, the sizing study read a pFET width from the wrong field, and the interpolation study extrapolated from the second interval where it should interpolate in the first.
+     - Two random-draw probes of the project's own checks (60 mutants at seed 20261220, 30 at seed 20261221) left 18 guards that no test pinned down. With one of these guards removed or changed, every test still passed, while for example a stray ``END FOO`` in a DEF hid the next ROW from the tap check, a manifest diode with a stray ``w_um`` was dropped, ``.include`` and a three-terminal transistor were accepted in an extracted netlist, a repeated measure or Liberty attribute took the later value, the sizing study read a pFET width from the wrong field, and the interpolation study extrapolated from the second interval where it should interpolate in the first.
      - medium
      - No check was wrong. A pytest case was written for each behaviour, and each was run against a copy of its script with the guard removed or changed, where it failed.
      - The cases stray_end and component_typo in tests/blocks; nc_manifest_diode_width, nc_include, nc_end_card, nc_outside_subckt, nc_three_terminals, nc_diode_area_0100 and nc_diode_perimeter_0100 in tests/char/test_netcheck.py; repeated_measure in tests/char/test_characterise.py; repeated.lib in tests/char/test_views.py; the new cases in tests/sizing, tests/char/test_interpolation.py and tests/char/test_verilog.py.
@@ -151,7 +151,7 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - The planted faults rebuilt the generator from nothing in each copy of the project, because a CMake build made for another folder is removed. On two cores the ten faults took 426 s of ``.ci/run`` at commit ce6d3c8, and each ``make cells`` build of a fault took 56 to 74 s.
      - medium
      - The generator is compiled through ccache, with the cache in ``build/ccache`` and ``CCACHE_BASEDIR`` set to the checkout, so the copy that sign-off makes carries a warm cache and compiles only the sources its patch changes. What each fault builds is unchanged.
-     - FAULTS_AFTER
+     - The time of signoff's faults check, which ``.ci/run`` prints. On a fresh clone of commit 3bba3ce pinned to two cores, the nine faults took 159 s, against 412 s for the ten faults of commit ce6d3c8 run the same way just before. Each ``make cells`` build of a fault took 7.5 to 27.5 s, against 49 to 81 s. The longest is well_inside_cell, whose patch changes a header that four sources include. The fault block_without_dont_touch runs the flow and still takes about 60 s.
 
 The split-transistor fault is a fault of the specification rather than a review case. The patch tests/faults/split_hv_transistor.patch moves the thick-oxide edge across the nFET gate of gbhv__inv_1, so part of the device extracts as a thin-oxide transistor, and lvs must fail on it.
 

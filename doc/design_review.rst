@@ -41,7 +41,7 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - One 40 ns transient of a stand-in macro netlist (820 devices, lumped C) took 57 to 76 s. Five corners and 30 mismatch samples then cost about 2,600 s of one thread (22 minutes on 2 cores), which takes CI past its 60-minute budget.
      - high
      - The bench starts from the DC operating point and measures only the second clock period (about 15 ns). Characterisation drives one cell copy per load, so a 7 by 7 table costs 7 transients.
-     - ``.ci/run`` prints the time of each step, and ``make test`` the time of its own steps. On two cores, ``.ci/run`` on a fresh clone of commit 13bfe0d took 588 s: 24 s to build the generator and cells, 16 s for the unit tests and 546 s for ``make test``, of which the characterisation of five cells at three corners took 83 s, the routed block 37 s and the ten planted faults 324 s. With the same decks, the characterisation took 112 s at commit bddae8c and 154 s at ce96703, so the load on the machine moves it by up to a factor of two. The macro bench time comes with the benches.
+     - ``.ci/run`` prints the time of each step, and ``make test`` the time of its own steps. On two cores, ``.ci/run`` on a fresh clone of commit 13bfe0d took 588 s: 24 s to build the generator and cells, 16 s for the unit tests and 546 s for ``make test``, of which the characterisation of five cells at three corners took 83 s, the routed block 37 s and the ten planted faults 324 s. With the same decks, the characterisation took 112 s at commit bddae8c and 154 s at ce96703, so the load on the machine moves it by up to a factor of two. At commit 3bba3ce, with the faults compiled through ccache, ``.ci/run`` took 641 s on two cores: 56 s for the generator and cells, 40 s for the unit tests and 542 s for ``make test``, of which the characterisation took 177 s, the routed block 64 s and the nine faults 159 s. The macro bench time comes with the benches.
    * - 7
      - clkbuf_16, the macro with its supply split, the diode, two faults and two full verification passes do not fit one issue of three hours.
      - medium

@@ -44,6 +44,12 @@ std::map<LayerKey, Region> rowOf(const std::vector<std::shared_ptr<Cell>>& parts
 
 TEST(Library, UnknownCellIsRefused) {
     EXPECT_THROW(cells::build("nokit__inv_1"), std::invalid_argument);
+    EXPECT_THROW(cells::isRowCell("nokit__inv_1"), std::invalid_argument);
+}
+
+TEST(Library, OnlyTheArrayIsNoRowCell) {
+    for (const std::string& name : cells::cellNames())
+        EXPECT_EQ(cells::isRowCell(name), name != "gbhv__abut_array") << name;
 }
 
 TEST(Library, RowCellsSitOnTheSite) {

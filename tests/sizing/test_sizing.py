@@ -279,7 +279,7 @@ def test_relative_build_folder_reaches_the_schematics(tmp_path, monkeypatch):
     script = ('for file in $(sed -n "s/^\\.include //p" deck.spice); do\n'
               '  [ -f "$file" ] || { echo "Error: Could not find include file $file"; exit 1; }\n'
               'done\n'
-              'echo "includes found"\n'
+              'echo "$(grep -c "^\\.include " deck.spice) includes found"\n'
               'exit 1\n')
     standin.install(sizing, tmp_path, monkeypatch, script)
     monkeypatch.chdir(tmp_path)
@@ -287,5 +287,4 @@ def test_relative_build_folder_reaches_the_schematics(tmp_path, monkeypatch):
                  "--build", "relative/build"]
     assert sizing.main(arguments) == 1
     log = (tmp_path / "relative" / "build" / "first_sizing" / "tt_025C_3v30" / "ngspice.log").read_text()
-    assert "includes found" in log, log
-
+    assert "2 includes found" in log, log

@@ -209,7 +209,7 @@ Run time
      - 56.1, 71.6
      - 53.6, 58.7
 
-The tap and fill cells take no time. The whole characterisation took 159 s and 177 s of those runs. Run side by side, with the two versions on two cores each and the cores swapped between rounds, it took 159.8 s and 161.6 s, 112.8 s and 108.5 s, and 170.8 s and 160.7 s (without and with the settings). The load on the machine moved the time by up to half from one round to the next, while the two versions of a round differed by at most 6%, in either direction, so no change of run time from the settings can be seen. An ngspice run that only loads the models and solves one operating point of gbhv__clkbuf_8 took 8.8 s on this machine, so most of the time of the small cells goes to loading the models, which the settings do not shorten for decks of this size (at most 192 devices).
+The tap and fill cells take no time. The whole characterisation took 159 s and 177 s of those runs. Run side by side, with the two versions on two cores each and the cores swapped between rounds, it took 159.8 s and 161.6 s, 112.8 s and 108.5 s, and 170.8 s and 160.7 s (without and with the settings). The load on the machine moved the time by up to half from one round to the next, while the two versions of a round differed by at most 6.3%, in either direction, so no change of run time from the settings can be seen. An ngspice run that only loads the models and solves one operating point of gbhv__clkbuf_8 took 8.8 s on this machine, so most of the time of the small cells goes to loading the models, which the settings do not shorten for decks of this size (at most 192 devices).
 
 Verilog
 -------

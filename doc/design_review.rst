@@ -146,9 +146,9 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - The characteriser and the sizing study ran ngspice without the kit's settings (``ngbehavior=hsa`` and ``ng_nomodcheck``), which sign-off's runs use. ``ngbehavior=hsa`` picks another model bin for an nFET exactly 0.75 um wide, so the project's figures and sign-off's came from different models at ss and ff. The falling delay of gbhv__inv_1 at 0.2 ns and 0.02 pF moved by 1.04 ps at ss, and the chosen sizing's worst distortion from -4.2 to -4.7 ps at ss.
      - medium
      - Every ngspice run of the project writes the kit's settings into its run folder's ``.spiceinit``. The Liberty files and doc/sizing.rst were made again with them. The set-up time of these decks, which hold at most 192 devices, did not change measurably.
-     - tests/char/test_ngspice_init.py and tests/sizing/test_sizing_ngspice_init.py, which read the settings that a stand-in ngspice finds in the run folder and compare them with the kit's own file, and the ``[[rebuilt]]`` check of the Liberty files.
+     - tests/char/test_ngspice_init.py, which reads the settings that a stand-in ngspice finds in the run folder of each runner and compare them with the kit's own file, and the ``[[rebuilt]]`` check of the Liberty files.
    * - 28
-     - The planted faults rebuilt the generator from nothing in each copy of the project, because a CMake build made for another folder is removed. On two cores the ten faults took 426 s of ``.ci/run`` at commit ce6d3c8, and each ``make cells`` build of a fault took 56 to 74 s.
+     - The planted faults rebuilt the generator from nothing in each copy of the project, because a CMake build made for another folder is removed. On two cores the ten faults took 412 s of ``.ci/run`` at commit ce6d3c8, and each ``make cells`` build of a fault took 49 to 81 s.
      - medium
      - The generator is compiled through ccache, with the cache in ``build/ccache`` and ``CCACHE_BASEDIR`` set to the checkout, so the copy that sign-off makes carries a warm cache and compiles only the sources its patch changes. What each fault builds is unchanged.
      - The time of signoff's faults check, which ``.ci/run`` prints. On a fresh clone of commit 3bba3ce pinned to two cores, the nine faults took 159 s, against 412 s for the ten faults of commit ce6d3c8 run the same way just before. Each ``make cells`` build of a fault took 7.5 to 27.5 s, against 49 to 81 s. The longest is well_inside_cell, whose patch changes a header that four sources include. The fault block_without_dont_touch runs the flow and still takes about 60 s.

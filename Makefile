@@ -5,7 +5,7 @@ GENERATOR := $(BUILD)/gen/gridbuffer
 PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: all deps generator cells lef unit pytest extract netcheck char liberty verilog views \
-  roundtrip platform block blockcheck picture test clean
+  roundtrip platform block blockcheck picture wiring test clean
 
 CORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
 TYPICAL := tt_025C_3v30
@@ -107,6 +107,27 @@ picture:
 views: char liberty verilog
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
+
+# the wiring study of doc/characterisation.rst: each logic cell's rc netlist against its C-only
+# one at the middle table point, and what the resistance of gbhv__inv_4's gate net adds
+WIRING := $(BUILD)/wiring
+WIRING_CELLS := gbhv__inv_1 gbhv__inv_4 gbhv__clkbuf_8
+MIDDLE := $(PYTHON) char/characterise.py --cells-file char/middle.toml --corner $(TYPICAL) \
+  --lef $(BUILD)/lef
+wiring: extract
+	rm -rf $(WIRING)
+	signoff extract --out $(WIRING)/signoff --to $(WIRING)/extracted_c char/c_only.toml
+	$(MIDDLE) --netlists $(WIRING)/extracted_c --out $(WIRING)/c $(WIRING_CELLS)
+	$(MIDDLE) --netlists $(BUILD)/extracted --out $(WIRING)/rc $(WIRING_CELLS)
+	$(PYTHON) char/wiring.py --reference $(WIRING)/c --rc $(WIRING)/rc --corner $(TYPICAL) \
+	  $(WIRING_CELLS)
+	$(PYTHON) char/gate_rc.py merge $(BUILD)/extracted/gbhv__inv_4.spice A \
+	  --out $(WIRING)/extracted_gate/gbhv__inv_4.spice
+	$(MIDDLE) --netlists $(WIRING)/extracted_gate --out $(WIRING)/gate gbhv__inv_4
+	$(PYTHON) char/wiring.py --reference $(WIRING)/gate --rc $(WIRING)/rc --corner $(TYPICAL) \
+	  gbhv__inv_4
+	$(PYTHON) char/gate_rc.py elmore $(BUILD)/extracted/gbhv__inv_4.spice A \
+	  --pin-cap-from $(WIRING)/rc/$(TYPICAL)/gbhv__inv_4/result.json
 
 # .mag views read by Magic against the GDS
 roundtrip: cells

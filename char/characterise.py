@@ -183,6 +183,8 @@ def deck(cell, corner, ports, netlist, pdk_root):
         f'.lib "{pdk_root}/{MODELS}" {corner.process}',
         f'.include "{netlist}"',
         f".temp {corner.temp:g}",
+        "* the KLU solver: the same figures as the default one, in half the time on rc netlists",
+        ".option klu",
         "",
         "* input edges; the loop below sets the ramp and the hold",
         f"Vin a 0 PULSE(0 {vdd:g} {START_NS}n 1n 1n 10n 22n)",

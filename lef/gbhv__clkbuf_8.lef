@@ -15,19 +15,19 @@ MACRO gbhv__clkbuf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 1.550 0.805 1.750 ;
+        RECT 0.155 1.550 3.220 1.750 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER li1 ;
-        RECT 4.690 0.580 4.860 3.035 ;
-        RECT 6.250 0.580 6.420 3.035 ;
-        RECT 7.810 0.580 7.980 3.035 ;
-        RECT 9.370 0.580 9.540 3.035 ;
-        RECT 4.690 1.550 9.540 1.750 ;
+      LAYER met1 ;
+        RECT 4.660 0.600 4.890 3.305 ;
+        RECT 6.220 0.600 6.450 3.305 ;
+        RECT 7.780 0.600 8.010 3.305 ;
+        RECT 9.340 0.600 9.570 3.305 ;
+        RECT 4.660 2.985 9.570 3.305 ;
     END
   END X
   PIN VGND
@@ -67,28 +67,42 @@ MACRO gbhv__clkbuf_8
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 10.560 0.085 ;
-      RECT 0.240 0.085 0.410 0.910 ;
-      RECT 1.800 0.085 1.970 0.910 ;
-      RECT 3.360 0.085 3.530 0.910 ;
-      RECT 3.910 0.085 4.080 0.910 ;
-      RECT 5.470 0.085 5.640 0.910 ;
-      RECT 7.030 0.085 7.200 0.910 ;
-      RECT 8.590 0.085 8.760 0.910 ;
-      RECT 10.150 0.085 10.320 0.910 ;
-      RECT 1.020 0.580 1.190 1.550 ;
-      RECT 2.580 0.580 2.750 1.550 ;
-      RECT 1.020 1.550 4.465 1.750 ;
-      RECT 1.020 1.750 1.190 3.380 ;
-      RECT 2.580 1.750 2.750 3.380 ;
-      RECT 3.910 2.025 4.080 3.985 ;
-      RECT 5.470 2.025 5.640 3.985 ;
-      RECT 7.030 2.025 7.200 3.985 ;
-      RECT 8.590 2.025 8.760 3.985 ;
-      RECT 10.150 2.025 10.320 3.985 ;
-      RECT 0.240 2.030 0.410 3.985 ;
-      RECT 1.800 2.030 1.970 3.985 ;
-      RECT 3.360 2.030 3.530 3.985 ;
+      RECT 0.085 0.085 0.850 0.910 ;
+      RECT 1.360 0.085 2.410 0.910 ;
+      RECT 2.920 0.085 4.520 0.910 ;
+      RECT 5.030 0.085 6.080 0.910 ;
+      RECT 6.590 0.085 7.640 0.910 ;
+      RECT 8.150 0.085 9.200 0.910 ;
+      RECT 9.710 0.085 10.475 0.910 ;
+      RECT 1.020 0.580 1.190 0.910 ;
+      RECT 2.580 0.580 2.750 0.910 ;
+      RECT 4.690 0.580 4.860 0.910 ;
+      RECT 6.250 0.580 6.420 0.910 ;
+      RECT 7.810 0.580 7.980 0.910 ;
+      RECT 9.370 0.580 9.540 0.910 ;
+      RECT 3.635 1.550 10.010 1.750 ;
+      RECT 3.470 2.025 4.520 2.030 ;
+      RECT 4.690 2.025 4.860 3.035 ;
+      RECT 5.030 2.025 6.080 3.985 ;
+      RECT 6.250 2.025 6.420 3.035 ;
+      RECT 6.590 2.025 7.640 3.985 ;
+      RECT 7.810 2.025 7.980 3.035 ;
+      RECT 8.150 2.025 9.200 3.985 ;
+      RECT 9.370 2.025 9.540 3.035 ;
+      RECT 9.710 2.025 10.475 3.985 ;
+      RECT 0.085 2.030 0.850 3.985 ;
+      RECT 1.020 2.030 1.190 3.380 ;
+      RECT 1.360 2.030 2.410 3.985 ;
+      RECT 2.580 2.030 2.750 3.380 ;
+      RECT 2.920 2.030 4.520 3.985 ;
       RECT 0.000 3.985 10.560 4.155 ;
+    LAYER met1 ;
+      RECT 0.990 0.600 1.220 2.985 ;
+      RECT 2.550 0.600 2.780 2.985 ;
+      RECT 3.605 1.520 3.835 2.985 ;
+      RECT 0.990 2.985 3.835 3.305 ;
+      RECT 0.990 3.305 1.220 3.390 ;
+      RECT 2.550 3.305 2.780 3.390 ;
   END
 END gbhv__clkbuf_8
 

@@ -63,8 +63,8 @@ MACRO gbhv__inv_1
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
-      RECT 0.245 0.085 0.415 1.245 ;
-      RECT 0.245 2.030 0.415 3.985 ;
+      RECT 0.085 0.085 0.855 1.245 ;
+      RECT 0.085 2.030 0.855 3.985 ;
       RECT 0.000 3.985 1.440 4.155 ;
   END
 END gbhv__inv_1

@@ -15,17 +15,17 @@ MACRO gbhv__inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 1.550 0.830 1.750 ;
+        RECT 0.155 1.550 3.255 1.750 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER li1 ;
-        RECT 1.055 0.575 1.225 3.380 ;
-        RECT 2.615 0.575 2.785 3.380 ;
-        RECT 1.055 1.550 2.785 1.750 ;
+      LAYER met1 ;
+        RECT 1.025 0.585 1.255 3.390 ;
+        RECT 2.585 0.585 2.815 3.390 ;
+        RECT 1.025 2.985 2.815 3.305 ;
     END
   END Y
   PIN VGND
@@ -65,12 +65,16 @@ MACRO gbhv__inv_4
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 3.840 0.085 ;
-      RECT 0.275 0.085 0.445 1.245 ;
-      RECT 1.835 0.085 2.005 1.245 ;
-      RECT 3.395 0.085 3.565 1.245 ;
-      RECT 0.275 2.030 0.445 3.985 ;
-      RECT 1.835 2.030 2.005 3.985 ;
-      RECT 3.395 2.030 3.565 3.985 ;
+      RECT 0.085 0.085 0.885 1.245 ;
+      RECT 1.395 0.085 2.445 1.245 ;
+      RECT 2.955 0.085 3.755 1.245 ;
+      RECT 1.055 0.575 1.225 1.245 ;
+      RECT 2.615 0.575 2.785 1.245 ;
+      RECT 0.085 2.030 0.885 3.985 ;
+      RECT 1.055 2.030 1.225 3.380 ;
+      RECT 1.395 2.030 2.445 3.985 ;
+      RECT 2.615 2.030 2.785 3.380 ;
+      RECT 2.955 2.030 3.755 3.985 ;
       RECT 0.000 3.985 3.840 4.155 ;
   END
 END gbhv__inv_4

@@ -14,6 +14,6 @@ module gbhv__inv_1 (A, Y, VGND, VNB, VPB, VPWR);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.2448, 0.2109);
+    (A => Y) = (0.2545, 0.2156);
   endspecify
 endmodule

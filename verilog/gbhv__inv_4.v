@@ -14,6 +14,6 @@ module gbhv__inv_4 (A, Y, VGND, VNB, VPB, VPWR);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.2414, 0.2078);
+    (A => Y) = (0.2537, 0.2144);
   endspecify
 endmodule

@@ -39,21 +39,26 @@ void orderPorts(Cell& cell, const std::vector<std::string>& order) {
                      [&](const Port& a, const Port& b) { return rank(a) < rank(b); });
 }
 
-std::vector<Rect> contactColumn(Cell& cell, LayerKey cut, const Rect& region) {
-    const Coord pitch = R::licon + R::liconSpace;
+std::vector<Rect> cutColumn(Cell& cell, LayerKey cut, Coord size, Coord space, const Rect& region) {
+    const Coord pitch = size + space;
     const Coord span = top(region) - bottom(region);
-    if (span < R::licon) throw std::logic_error("no room for a contact in " + cell.name);
-    const int count = (span - R::licon) / pitch + 1;
-    const Coord used = R::licon + (count - 1) * pitch;
+    if (span < size || right(region) - left(region) < size)
+        throw std::logic_error("no room for a cut in " + cell.name);
+    const int count = (span - size) / pitch + 1;
+    const Coord used = size + (count - 1) * pitch;
     // Centre the column, rounded down onto the grid
     Coord y = bottom(region) + (span - used) / 2 / kGrid * kGrid;
-    const Coord x = left(region) + (right(region) - left(region) - R::licon) / 2 / kGrid * kGrid;
+    const Coord x = left(region) + (right(region) - left(region) - size) / 2 / kGrid * kGrid;
     std::vector<Rect> cuts;
     for (int i = 0; i < count; ++i, y += pitch) {
-        cuts.push_back(box(x, y, x + R::licon, y + R::licon));
+        cuts.push_back(box(x, y, x + size, y + size));
         cell.add(cut, cuts.back());
     }
     return cuts;
+}
+
+std::vector<Rect> contactColumn(Cell& cell, LayerKey cut, const Rect& region) {
+    return cutColumn(cell, cut, R::licon, R::liconSpace, region);
 }
 
 // Rails, wells, implants and markers shared by every row cell

@@ -51,7 +51,10 @@ void addPin(Cell& cell, const std::string& name, PinDirection direction, PinUse 
 // Port order of every view; a port left out of the list is an error
 void orderPorts(Cell& cell, const std::vector<std::string>& order);
 
-// Contacts in a column inside region, centred; returns the cuts
+// Cuts of one size and spacing in a column inside region, centred; returns the cuts
+std::vector<Rect> cutColumn(Cell& cell, LayerKey cut, Coord size, Coord space, const Rect& region);
+
+// licon cuts in a column inside region
 std::vector<Rect> contactColumn(Cell& cell, LayerKey cut, const Rect& region);
 
 // MOS with fingers that share diffusion

@@ -101,13 +101,18 @@ constexpr Coord polyLiconToPDiff = 235;       // licon.9 with psd.5a
 constexpr Coord diffLiconToGate = 55;         // licon.11
 constexpr Coord npcOverLicon = 100;           // licon.15
 // li1 and mcon
+constexpr Coord liSpace = 170;                // li.3
 constexpr Coord liOverLiconEnd = 80;          // li.5
 constexpr Coord mcon = 170;                   // ct.1
 constexpr Coord mconSpace = 190;              // ct.2
+constexpr Coord met1OverMcon = 30;            // ct.4
+constexpr Coord met1Space = 140;              // m1.2
+constexpr Coord met1OverMconEnd = 60;         // m1.5
 // via
 constexpr Coord via = 150;                    // via.1a
 constexpr Coord viaSpace = 170;               // via.2
 constexpr Coord met1OverVia = 55;             // via.4a
+constexpr Coord met1OverViaEnd = 85;          // via.5a
 // markers
 constexpr Coord hvntmWidth = 700;             // hvntm.1
 constexpr Coord hvntmSpace = 700;             // hvntm.2

@@ -120,6 +120,14 @@ TEST(Inverter, ChainRefusesDevicesOutsideTheirZones) {
     EXPECT_THROW(cells::inverterChain("gbhv__test", {{1, 285, 1500}}, "Y"), std::invalid_argument);
 }
 
+// An access point at a track crossing: an mcon on an li1 pin, or a via with its widest
+// met1 enclosure on every side on a met1 pin
+Rect accessAt(const std::string& layer, Coord x, Coord y) {
+    if (layer == "li1") return cells::mconAt(x, y);
+    const Coord half = sky130::rule::via / 2 + sky130::rule::met1OverViaEnd;
+    return box(x - half, y - half, x + half, y + half);
+}
+
 TEST(Inverter, OutputPinCoversTwoAccessPoints) {
     for (const std::string name : {"gbhv__inv_1", "gbhv__inv_4", "gbhv__clkbuf_8"}) {
         SCOPED_TRACE(name);
@@ -129,7 +137,8 @@ TEST(Inverter, OutputPinCoversTwoAccessPoints) {
         int points = 0;
         for (int column = 0; column * cells::row::site < right(cell->boundary); ++column)
             for (int track = 0; track < 11; ++track) {
-                const Rect access = cells::mconAt(cells::trackX(column), cells::trackY(track));
+                const Rect access =
+                    accessAt(output->layer, cells::trackX(column), cells::trackY(track));
                 for (const Rect& shape : output->shapes)
                     if (gtl::contains(shape, access)) {
                         ++points;

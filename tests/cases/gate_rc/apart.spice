@@ -1,0 +1,7 @@
+* a gate on a piece of net A that no resistor joins to the port
+.subckt apart A Y VGND VPWR
+X0 Y A__t1 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+X1 Y A__t2 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+Rw0 A A__t1 100
+Rw1 A__n5 A__t2 100
+.ends apart

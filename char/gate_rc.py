@@ -31,10 +31,11 @@ def nodes_of(words):
 def merge(text, net):
     """The netlist with the net's resistors taken out and its pieces joined into one node."""
     lines, dropped = [], 0
-    for line in text.splitlines():
+    for number_, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if words and words[0][0] in "Rr" and len(words) >= 4 and \
-                on_net(words[1], net) and on_net(words[2], net):
+        if words and words[0][0] in "XxCcRr" and len(words) < 4:
+            raise NetlistError(f"line {number_} is garbled: {line.strip()!r}")
+        if words and words[0][0] in "Rr" and on_net(words[1], net) and on_net(words[2], net):
             dropped += 1
             continue
         if words and words[0][0] in "XxCcRr":
@@ -57,7 +58,7 @@ def read_net(text, net):
     resistors, wiring, gates = [], {}, []
     for number_, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if not words or words[0][0] not in "XxRrCc" or words[0].startswith("*"):
+        if not words or words[0][0] not in "XxRrCc":
             continue
         kind = words[0][0].upper()
         if kind == "X":

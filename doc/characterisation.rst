@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The Liberty files in ``lib/`` and the Verilog models in ``verilog/`` are written from ngspice runs of the netlists that ``signoff extract`` writes from the layout, after ``make netcheck`` has passed on them. Nothing is taken from the schematics. You get one Liberty file for each corner of the specification:
+The Liberty files in ``lib/`` and the Verilog models in ``verilog/`` are written from ngspice runs of the netlists that ``signoff extract`` writes from the layout, after ``make netcheck`` has passed on them. Every cell with devices is extracted with ``parasitics = "rc"`` in ``signoff/gbhv.toml``, so the netlists carry the resistance of the cell's own wires, contacts and poly as well as its capacitance, and the Liberty is characterised on them. Nothing is taken from the schematics. You get one Liberty file for each corner of the specification:
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +92,7 @@ The first grid (slews 0.02, 0.05, 0.1, 0.2, 0.5, 1.2 and 3.0 ns, loads 0.001, 0.
    $PYTHON_EXE char/interpolation.py --between build/midpoints --corner tt_025C_3v30 \
        --corner ss_100C_3v00 --corner ff_n40C_3v60 gbhv__inv_1 gbhv__inv_4 gbhv__clkbuf_8
 
-The largest error between grid points, over the four delay and transition tables and the three corners, is:
+The largest error between grid points, over the four delay and transition tables and the three corners, is below. The chosen grid's figures come from the rc netlists at commit 123c799:
 
 .. list-table::
    :header-rows: 1
@@ -103,15 +103,15 @@ The largest error between grid points, over the four delay and transition tables
      - chosen grid
    * - ``gbhv__inv_1``
      - +56.4 ps (3.3%), fall transition at ss, 1.9 ns, 0.134 pF
-     - -38.8 ps (2.6%), rising delay at ss, 2.3 ns, 0.067 pF
+     - -38.7 ps (3.0%), falling delay at ss, 2.3 ns, 0.067 pF
    * - ``gbhv__inv_4``
      - +56.3 ps (2.8%), rise transition at ss, 1.9 ns, 0.537 pF
-     - -39.1 ps (2.6%), rising delay at ss, 2.3 ns, 0.268 pF
+     - -38.9 ps (3.0%), falling delay at ss, 2.3 ns, 0.268 pF
    * - ``gbhv__clkbuf_8``
      - -13.7 ps (2.7%), falling delay at ss, 1.9 ns, 0.025 pF
-     - -7.5 ps (1.1%), rising delay at ss, 2.3 ns, 0.051 pF
+     - -7.4 ps (1.0%), rising delay at ss, 2.3 ns, 0.051 pF
 
-In the chosen grid, relative errors above 3% occur in two places, both where the figure is small. At the two fastest midpoint slews (0.035 and 0.11 ns) and light loads, delays and transitions are off by up to 7.4%, which is at most 5.3 ps. At slow slews and the lightest loads the falling delay of the inverters crosses zero, so its relative error is large, but it is at most 3.5 ps. The first grid's figures come from the same two commands with its own settings file and midpoints, which are not kept.
+In the chosen grid, relative errors above 3% occur in two places, both where the figure is small. At the two fastest midpoint slews (0.035 and 0.11 ns) and light loads, delays and transitions are off by up to 6.7%, which is at most 5.5 ps. At slow slews and the lightest loads the falling delay of the inverters crosses zero, so its relative error is large, but it is at most 3.4 ps. The first grid's figures come from the same two commands on the C-only netlists, with its own settings file and midpoints, which are not kept.
 
 Running it
 ----------
@@ -133,9 +133,108 @@ Running it
    * - ``make views``
      - all three, then copies the Liberty and Verilog into ``lib/`` and ``verilog/``
 
-``char/cells.toml`` holds each cell's function, loads and settling time. One ngspice deck is written for each cell and corner in ``build/char/CORNER/CELL/deck.spice``. It loads the kit's combined model library once, runs two operating points for leakage and then loops over the seven slews in a ``.control`` block. Each transient drives eight copies of the cell from the same straight ramp: copy 0 carries the middle load and has its own input source and supply for the pin capacitance, and copies 1 to 7 carry the seven loads, each with its own supply for the energy. The input rises, is held, falls and is held again, so one transient gives both edges. The step limit is 10 ps.
+``char/cells.toml`` holds each cell's function, loads and settling time. One ngspice deck is written for each cell and corner in ``build/char/CORNER/CELL/deck.spice``. It loads the kit's combined model library once, selects ngspice's KLU solver (``.option klu``), runs two operating points for leakage and then loops over the seven slews in a ``.control`` block. Each transient drives eight copies of the cell from the same straight ramp: copy 0 carries the middle load and has its own input source and supply for the pin capacitance, and copies 1 to 7 carry the seven loads, each with its own supply for the energy. The input rises, is held, falls and is held again, so one transient gives both edges. The step limit is 10 ps.
 
 Each run folder gets a ``.spiceinit`` with the kit's own ngspice settings (``ngbehavior=hsa`` and ``ng_nomodcheck``, as in the kit's ``libs.tech/ngspice/spinit``), one thread and ``rndseed=1``. Sign-off's runs use the same settings, so both simulate the same models.
+
+Wiring resistance
+-----------------
+
+The resistance of a cell's own wiring, contacts and poly slows it, and the rc netlists carry it. To keep it small against the drive of the transistors, the inverter chain is strapped as ``doc/row_template.rst`` describes: each source strap runs to its rail in li1 as wide as the drains beside it allow, a stage with several fingers has a licon on every gate finger under an li1 bar, and the drains of such a stage are joined in met1 from mcons on each drain strap. The project's design target is that each logic cell's rc delay at its middle table point at tt (input transition 0.2 ns, the fourth load) is within 5% of its delay on the C-only netlist of the same layout.
+
+``make wiring`` measures it. It extracts the logic cells again with ``char/c_only.toml``, a study configuration with ``parasitics = "c"`` that signs nothing off, characterises both netlists at the middle point with ``char/middle.toml``, and compares them with ``char/wiring.py``. These are its figures at commit 123c799:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 9 18 18 18 18
+
+   * - cell
+     - load (pF)
+     - rising delay, C-only to rc (ps)
+     - falling delay (ps)
+     - rising transition (ps)
+     - falling transition (ps)
+   * - ``gbhv__inv_1``
+     - 0.02
+     - 244.89 to 254.48 (+3.92%)
+     - 210.95 to 215.62 (+2.21%)
+     - 237.29 to 251.55 (+6.01%)
+     - 192.62 to 198.85 (+3.24%)
+   * - ``gbhv__inv_4``
+     - 0.08
+     - 242.55 to 253.68 (+4.59%)
+     - 208.75 to 214.39 (+2.70%)
+     - 233.87 to 250.74 (+7.21%)
+     - 190.15 to 198.22 (+4.24%)
+   * - ``gbhv__clkbuf_8``
+     - 0.08
+     - 304.13 to 319.29 (+4.99%)
+     - 298.47 to 312.34 (+4.65%)
+     - 167.30 to 182.82 (+9.27%)
+     - 168.43 to 180.32 (+7.06%)
+
+Every cell meets the target, so no cell is listed as a miss. ``gbhv__clkbuf_8`` meets it with almost no margin on its rising delay. The transitions grow more than the delays, and the target does not bound them.
+
+Most of what remains sits in the source connections, whose contacts no strap can bypass. Magic's extraction gives each licon 585 ohm on P diffusion and 185 ohm on N diffusion, and a source column holds four licons on a 1.5 um pFET and one on a 0.42 um nFET. In a probe that shorted every other net's resistors (not kept in the project), the supply connections alone added 3.7% to the rising delay of ``gbhv__inv_4`` and 3.4% to that of ``gbhv__clkbuf_8`` in attempt 2 below.
+
+Three attempts are recorded. Each attempt's figures come from the commands of ``make wiring`` on the generator as changed for that attempt. Only the last is committed, and the changes of the earlier ones are described here. All rows but the committed one, and the variants further below, were simulated before the decks selected KLU, which gives the same delays and transitions (see *Run time*). Each cell gives the rising and falling delay's growth from the C-only netlist to the rc one:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 37 16 16 16 15
+
+   * - layout
+     - ``gbhv__inv_1``
+     - ``gbhv__inv_4``
+     - ``gbhv__clkbuf_8``
+     - ``gbhv__clkbuf_8`` rc rising delay (ps)
+   * - before, commit 0f3734c: 0.17 um li1 source straps, one gate contact at the left of each stage, drains joined by an li1 bar in the contact row
+     - +4.75%, +2.77%
+     - +7.28%, +5.06%
+     - +8.94%, +8.49%
+     - 324.67
+   * - 1: source straps as wide as the drains allow; the poly gate strap as tall as the diffusions allow
+     - +3.92%, +2.21%
+     - +6.07%, +4.28%
+     - +7.79%, +7.37%
+     - 322.83
+   * - 2: a licon on every gate finger under an li1 bar; the drains of a multi-finger stage joined in met1, with the output pin on met1; the poly strap back to 0.27 um
+     - +3.92%, +2.21%
+     - +4.59%, +2.70%
+     - +4.99%, +4.64%
+     - 319.08
+   * - 3 (committed): the met1 spine on routing track y = 3.145 um, 0.32 um tall, so that a via fits at every track crossing
+     - +3.92%, +2.21%
+     - +4.59%, +2.70%
+     - +4.99%, +4.65%
+     - 319.29
+
+The taller poly strap of attempt 1 did not lower the gate's resistance in Magic's network, and attempt 2 returned to the first strap. These variants of attempt 2 met the target with more margin in ``gbhv__clkbuf_8`` but made its rc delay longer, because the capacitance they added cost more than the resistance they saved, so they were not kept:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 18 18
+
+   * - variant of attempt 2, ``gbhv__clkbuf_8``
+     - rising delay growth
+     - rc rising delay (ps)
+   * - li1 gate bars filling the contact row (0.445 um tall against 0.2 um)
+     - +4.51%
+     - 321.61
+   * - the first stage's met1 along the top of the cell, dropping onto the output stage's gate bar at each of its sources
+     - +4.32%
+     - 330.74
+   * - the same with one drop at the middle of the output stage
+     - +4.47%
+     - 321.72
+   * - met1 from the VPWR rail down each pFET source column, with the drain spines moved below the contact row
+     - +4.80%
+     - 319.23
+
+Gate resistance by hand
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The last steps of ``make wiring`` check one figure of the table by hand: the delay that the resistance of ``gbhv__inv_4``'s input net alone adds. ``char/gate_rc.py merge`` writes the rc netlist with the 16 resistors of net A taken out and its pieces joined into one node. At the middle point the cell is then 1.16 ps faster rising (253.68 to 252.52 ps) and 0.96 ps faster falling (214.39 to 213.44 ps). ``char/gate_rc.py elmore`` computes the Elmore delay from pin A to each of the eight gate terminals over the extracted resistors, with the wiring capacitance at its own nodes and the pin capacitance (17.147 fF) less the wiring's (1.882 fF) shared equally among the gates. It gives 1.06 to 1.23 ps, 1.12 ps on average. A ramp that passes through a linear RC network arrives later by the network's Elmore delay, so the two figures should agree, and they do within 15%. The output net is no fit for such a check, because the driving transistors act nearly as current sources.
 
 Kit settings
 ------------
@@ -186,7 +285,7 @@ The run fails, naming the cell, the corner and the point, when ngspice exits wit
 Run time
 --------
 
-``make char`` prints the time of each run, and ``build/char/CORNER/CELL/result.json`` keeps it. These times come from ``.ci/run`` on fresh clones pinned to two cores, so two ngspice runs shared them. The first figure of each pair is commit ce6d3c8, without the kit's ngspice settings, and the second is commit 3bba3ce, with them. The two runs were made one after the other on the same machine:
+``make char`` prints the time of each run, and ``build/char/CORNER/CELL/result.json`` keeps it. These times come from ``.ci/run`` on fresh clones pinned to two cores, so two ngspice runs shared them. The first figure of each pair is commit 0f3734c, with C-only netlists, and the second is commit 123c799, with rc netlists and the KLU solver. The two runs were made side by side on the same machine, each on two cores of its own:
 
 .. list-table::
    :header-rows: 1
@@ -197,19 +296,19 @@ Run time
      - ss_100C_3v00 (s)
      - ff_n40C_3v60 (s)
    * - ``gbhv__inv_1``
-     - 12.6, 12.8
-     - 12.3, 15.1
-     - 13.2, 15.8
+     - 14.3, 18.3
+     - 14.6, 16.8
+     - 15.0, 13.5
    * - ``gbhv__inv_4``
-     - 24.6, 27.5
-     - 26.8, 29.4
-     - 25.1, 26.9
+     - 26.9, 43.8
+     - 24.9, 42.0
+     - 27.0, 34.3
    * - ``gbhv__clkbuf_8``
-     - 54.7, 62.3
-     - 56.1, 71.6
-     - 53.6, 58.7
+     - 57.0, 140.7
+     - 64.6, 122.9
+     - 61.5, 107.4
 
-The tap and fill cells take no time. The whole characterisation took 159 s and 177 s of those runs. Run side by side, with the two versions on two cores each and the cores swapped between rounds, it took 159.8 s and 161.6 s, 112.8 s and 108.5 s, and 170.8 s and 160.7 s (without and with the settings). The load on the machine moved the time by up to half from one round to the next, while the two versions of a round differed by at most 6.3%, in either direction, so no change of run time from the settings can be seen. An ngspice run that only loads the models and solves one operating point of gbhv__clkbuf_8 took 8.8 s on this machine, so most of the time of the small cells goes to loading the models, which the settings do not shorten for decks of this size (at most 192 devices).
+The tap and fill cells take no time. The whole characterisation took 175 s and 315 s. The rc netlist of ``gbhv__clkbuf_8`` has 250 resistors and 129 nodes, against 7 nets in the C-only one, and a deck holds eight copies. On an rc netlist of that cell from attempt 2 of the wiring study, its deck at tt took 246 s on one core with ngspice's default solver and 132 s with KLU, run one after the other. The two runs printed the same delays, transitions and charges to the last digit, and leakage within 0.04%. The kit's ngspice settings, which came in at commit 3bba3ce, changed no run time measurably.
 
 Verilog
 -------

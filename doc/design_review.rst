@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), and rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
+This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13), and row 29 from the cells' wiring resistance (issue 14). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,11 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - medium
      - The generator is compiled through ccache, with the cache in ``build/ccache`` and ``CCACHE_BASEDIR`` set to the checkout, so the copy that sign-off makes carries a warm cache and compiles only the sources its patch changes. What each fault builds is unchanged.
      - The time of signoff's faults check, which ``.ci/run`` prints. On a fresh clone of commit 3bba3ce pinned to two cores, the nine faults took 159 s, against 412 s for the ten faults of commit ce6d3c8 run the same way just before. Each ``make cells`` build of a fault took 7.5 to 27.5 s, against 49 to 81 s. The longest is well_inside_cell, whose patch changes a header that four sources include. The fault block_without_dont_touch runs the flow and still takes about 60 s.
+   * - 29
+     - The cells were extracted with capacitance only, but their own wiring resistance is not small. Extracted rc at the middle table point at tt (0.2 ns, fourth load), gbhv__clkbuf_8's rising delay grew from 298.02 to 324.67 ps (8.9%) and gbhv__inv_4's by 7.3%. Half or more of it sat in the source connections (their contacts and 0.17 um li1 straps) and most of the rest in the gates, which a poly strap fed from one end, so the Liberty was optimistic by up to 9% and the clock buffers' trim saw no resistance.
+     - medium
+     - Every cell with devices is extracted, characterised and signed off with ``parasitics = "rc"``. The source straps run to the rails in li1 as wide as the drains allow, a stage with several fingers has a licon on every gate finger under an li1 bar, and its drains are joined in met1, so the output pin of inv_4 and clkbuf_8 is on met1. The rc delay at the middle point at tt is now within 3.92%, 4.59% and 4.99% of the C-only delay (inv_1, inv_4, clkbuf_8), against the project's target of 5%. No cell grew.
+     - signoff's pex and arcs checks on the rc netlists, and the routed check of fanout with the met1 pins. The 5% target is measured by ``make wiring``, which CI does not run. Its figures, the three attempts and the hand check of the gate resistance are in doc/characterisation.rst.
 
 The split-transistor fault is a fault of the specification rather than a review case. The patch tests/faults/split_hv_transistor.patch moves the thick-oxide edge across the nFET gate of gbhv__inv_1, so part of the device extracts as a thin-oxide transistor, and lvs must fail on it.
 

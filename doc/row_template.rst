@@ -47,7 +47,7 @@ Template
      - every diffusion and tap at least 0.19 from the side edges
      - two neighbours then keep at least 0.38 apart
    * - signal pins
-     - li1, each over at least two mcon access points of the routing grid
+     - li1 or met1, each over at least two access points of the routing grid (an mcon on li1, a via on met1)
      -
    * - routing grid
      - met1 and met2 tracks at x = 0.24 + 0.48 k and y = 0.185 + 0.37 k
@@ -66,19 +66,28 @@ Every inverter and buffer is drawn by one builder, ``inverterChain`` in ``src/ce
      - value
      - reason
    * - contact columns
-     - source and drain alternate from a source at the left; every source is strapped to its rail in li1
+     - source and drain alternate from a source at the left
      - a stage with an even finger count has sources at both ends
    * - nFET and pFET
      - bottom edges at y = 0.535 and 1.955, so a narrower finger keeps its distance to the well
      - the zones above
+   * - source straps
+     - li1 from the diffusion to the rail, as wide as the drain straps beside it allow (0.17 um apart, li.3); at a stage's ends up to 0.44 um past the contacts and 0.085 um from the side edge
+     - the least resistance from each source to its rail
    * - gate contact row
-     - one licon on the left end of each stage's first gate, y = 1.55 to 1.72; a poly strap from 1.50 to 1.77 joins the gates of a stage with several fingers
-     - 0.235 below the P diffusion (licon.9 with psd.5a), the strap 0.075 or more from both diffusions (poly.4)
+     - y = 1.55 to 1.72. A stage of one finger has one licon on the left end of its gate. A stage of several fingers has one licon at the middle of every gate finger, on a poly strap from 1.50 to 1.77 that joins them
+     - 0.235 below the P diffusion (licon.9 with psd.5a), the strap 0.075 or more from both diffusions (poly.4). No finger is fed along the poly strap
    * - li1 in the contact row
-     - y = 1.55 to 1.75, on track y = 1.665. It carries the input pin A at the left, a bar from each stage's drains to the next stage's gate contact, and a bar that joins the last stage's drains
-     - the sources leave the row free, because their straps run only towards the rails
+     - y = 1.55 to 1.75, on track y = 1.665. It carries the input pin A from track 0 over the first stage's gate contacts, and a gate bar over each later stage's contacts, fed from the stage before
+     - the sources and the drains of a multi-finger stage leave the row free
+   * - drains of a stage of one finger
+     - one li1 strap from its nFET to its pFET, across the contact row
+     -
+   * - drains of a stage of several fingers
+     - mcons on each drain strap, a met1 column over each drain from its nFET to its pFET, and a met1 spine 0.32 um tall on track y = 3.145 that joins the columns. An inner stage's spine drops to an mcon on the next stage's gate bar, halfway between the two diffusions
+     - the gate bar blocks li1 across the contact row. The spine holds a via at each track crossing (via.5a)
    * - output pin
-     - the last stage's drain straps, each from its nFET to its pFET, with the bar that joins them. A single drain is widened to the next track
+     - the last stage's drains: its met1 columns and spine, or its single li1 drain strap widened to the next track
      - at least two access points
 
 Tap cell

@@ -105,7 +105,7 @@ constexpr Coord liSpace = 170;                // li.3
 constexpr Coord liOverLiconEnd = 80;          // li.5
 constexpr Coord mcon = 170;                   // ct.1
 constexpr Coord mconSpace = 190;              // ct.2
-constexpr Coord met1OverMcon = 30;            // ct.4
+constexpr Coord met1OverMcon = 30;            // m1.4
 constexpr Coord met1Space = 140;              // m1.2
 constexpr Coord met1OverMconEnd = 60;         // m1.5
 // via

@@ -103,3 +103,9 @@ def test_unreadable_pin_capacitance_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(gate_rc.NetlistError, match="no pin capacitance"):
         gate_rc.pin_capacitance(path)
+
+
+def test_merge_of_a_garbled_line_fails():
+    text = (CASES / "ladder.spice").read_text().replace("Rw2 Y Y__t1 50", "Rw2 Y")
+    with pytest.raises(gate_rc.NetlistError, match="line 6 is garbled"):
+        gate_rc.merge(text, "A")

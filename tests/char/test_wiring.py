@@ -58,22 +58,17 @@ def test_worse_delay_in_either_order(reference, rc, worst):
     assert met is False
 
 
-def test_table_names_the_miss(tmp_path):
+@pytest.mark.parametrize("rise, fall, verdict, last", [
+    (0.2, 0.2104, "missed, cell_fall +5.20%", "0 of 1 cells meet the target; missed: gbhv__inv_4"),
+    (0.2098, 0.201, "| met |", "1 of 1 cells meet the target"),
+])
+def test_table_gives_each_cell_its_verdict(tmp_path, rise, fall, verdict, last):
     write(tmp_path / "c", rise=0.2, fall=0.2)
-    write(tmp_path / "rc", rise=0.2, fall=0.2104)
+    write(tmp_path / "rc", rise=rise, fall=fall)
     result = run(tmp_path, "gbhv__inv_4")
     assert result.returncode == 0
-    assert "missed, cell_fall +5.20%" in result.stdout
-    assert result.stdout.splitlines()[-1] == "0 of 1 cells meet the target; missed: gbhv__inv_4"
-
-
-def test_table_passes_a_cell_within_the_target(tmp_path):
-    write(tmp_path / "c", rise=0.2, fall=0.2)
-    write(tmp_path / "rc", rise=0.2098, fall=0.201)
-    result = run(tmp_path, "gbhv__inv_4")
-    assert result.returncode == 0
-    assert "| met |" in result.stdout
-    assert result.stdout.splitlines()[-1] == "1 of 1 cells meet the target"
+    assert verdict in result.stdout
+    assert result.stdout.splitlines()[-1] == last
 
 
 @pytest.mark.parametrize("damage, says", [

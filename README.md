@@ -12,7 +12,7 @@ gridbuffer is a thick-oxide standard-cell library for SKY130 (library prefix `gb
 | gbhv__tap_2 | N-tap to VPWR, P-tap to VGND | 0.96 x 4.07 | no devices |
 | gbhv__fill_1 | wells, implants and rails | 0.48 x 4.07 | no devices |
 
-Every row cell sits on the site `gbhv` (0.48 x 4.07 um, in `lef/gbhv_site.lef`). The cells are tapless: place `gbhv__tap_2` in every row so that no cell is more than 15 um from a tap. Port order is the same in the LEF, the schematic in `cells/`, the GDS labels and the .mag ports (`A Y VGND VNB VPB VPWR` for an inverter, `A X VGND VNB VPB VPWR` for the buffer). A device with several fingers shares its diffusion between fingers, and its schematic gives it as one device with `m` equal to the finger count. The clock buffer's sizing comes from the five-corner study in `doc/sizing.rst`. The row template, with the rule behind each number, is in `doc/row_template.rst`.
+Every row cell sits on the site `gbhv` (0.48 x 4.07 um, in `lef/gbhv_site.lef`). The cells are tapless: place `gbhv__tap_2` in every row so that no cell is more than 15 um from a tap. Port order is the same in the LEF, the schematic in `cells/`, the GDS labels and the .mag ports (`A Y VGND VNB VPB VPWR` for an inverter, `A X VGND VNB VPB VPWR` for the buffer). A device with several fingers shares its diffusion between fingers, and its schematic gives it as one device with `m` equal to the finger count. The input pin A is on li1. The output of a cell whose last stage has several fingers (gbhv__inv_4, gbhv__clkbuf_8) is on met1, and that of gbhv__inv_1 on li1. The clock buffer's sizing comes from the five-corner study in `doc/sizing.rst`. The row template, with the rule behind each number, is in `doc/row_template.rst`.
 
 ## Building
 
@@ -29,6 +29,7 @@ You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 k
     make roundtrip  # each .mag read by Magic, written as GDS and compared with the generator's GDS
     make lef        # copy freshly built LEF into lef/ after a layout change
     make views      # characterise again and copy Liberty and Verilog into lib/ and verilog/
+    make wiring     # the wiring study: rc against C-only delay of each logic cell at its middle table point
     make platform   # assemble the flow platform in build/platform/gbhv
     make block      # place and route blocks/fanout in build/block
     make blockcheck # routed instances against the netlist, taps against the tap policy
@@ -44,13 +45,13 @@ The generator is compiled through ccache, with its cache in `build/ccache` and p
 | build/mag/CELL.mag | the same layout in Magic's types, contacts as contact regions, ports labelled in port order |
 | build/lef/CELL.lef | the abstract, committed in `lef/` |
 | build/manifest/CELL.json | every device drawn, with its kind, finger width, length and finger count |
-| build/extracted/CELL.spice | the netlist that `signoff extract` writes from the layout |
+| build/extracted/CELL.spice | the netlist that `signoff extract` writes from the layout, with wiring resistance for cells with devices |
 | build/lib/gbhv__CORNER.lib | Liberty at tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60, committed in `lib/` |
 | build/verilog/CELL.v | functional model with typical delays, committed in `verilog/` |
 
 `make netcheck` runs `signoff extract` and then `char/netcheck.py`, which fails when an extracted device is missing or extra, is not a g5v0d10v5 device, has L under 0.5 um, or is split in two, and when a diode's area and perimeter lack the 1E12 and 1E6 scale factors. `make roundtrip` XORs every conducting and cut layer of the GDS that Magic writes from the .mag against the generator's GDS, and compares Magic's extraction of both with netgen. Implant and marker layers are not compared, because Magic draws them again by its own rules.
 
-`make char` simulates the extracted netlists, never the schematics, at the three corners of the specification. The definitions, index values and run times are in `doc/characterisation.rst`. Sign-off's arcs check simulates the Liberty figures again in fresh ngspice runs of the same netlists: each delay and transition table at one grid point and at any sharp bend (within 5% or 2 ps), and each pin capacitance, the three leakage states and each pin's rise plus fall internal energy (within a factor of 1.35). The project keeps no second simulation of those figures. The values between grid points are covered by the interpolation study in `doc/characterisation.rst`.
+`make char` simulates the extracted netlists, never the schematics, at the three corners of the specification. The cells with devices are extracted with their wiring, contact and poly resistance (`parasitics = "rc"`), so the Liberty carries it. `make wiring` compares each logic cell's rc delay with its C-only delay against the project's target of 5%. The definitions, index values and run times are in `doc/characterisation.rst`. Sign-off's arcs check simulates the Liberty figures again in fresh ngspice runs of the same netlists: each delay and transition table at one grid point and at any sharp bend (within 5% or 2 ps), and each pin capacitance, the three leakage states and each pin's rise plus fall internal energy (within a factor of 1.35). The project keeps no second simulation of those figures. The values between grid points are covered by the interpolation study in `doc/characterisation.rst`.
 
 `make platform` copies `platform/gbhv` to `build/platform/gbhv` and adds the kit's technology LEF with the site `gbhv`, the cell LEF, GDS and Liberty just built. `make block` runs the flow on `blocks/fanout` with that copy. The platform, the block and the instance check are described in `doc/block.rst`.
 
@@ -68,7 +69,7 @@ The files `signoff/gbhv.limits.toml` and `signoff/clkfan.limits.toml` are the lo
 |---|---|
 | src/ | the generator: geometry, SKY130 layers, rules and Magic types, cell builders, GDS, .mag, LEF and manifest writers |
 | cells/ | hand-written schematics |
-| char/ | the extracted-netlist check, the characteriser and the Liberty and Verilog writers |
+| char/ | the extracted-netlist check, the characteriser, the Liberty and Verilog writers, and the wiring study |
 | benches/sizing/ | the five-corner distortion study of the clock buffers |
 | platform/ | the OpenROAD-flow-scripts platform gbhv and the script that assembles it |
 | blocks/ | the routed block fanout (netlist and pin places from `write_sources.py`, constraints, flow settings) and the instance and tap check |

@@ -9,86 +9,75 @@ from pathlib import Path
 
 import numpy as np
 
-from spice import number
+import netcheck
 
 
 class NetlistError(Exception):
     """A netlist that cannot be read for this net."""
 
 
-def on_net(node, net):
-    return node == net or node.startswith(net + "__")
+def read(path, cell):
+    """The cell's netlist as netcheck reads it, and the nodes of each net."""
+    try:
+        ports, elements, wiring, faults = netcheck.read_netlist(Path(path), cell)
+    except netcheck.Unreadable as error:
+        raise NetlistError(str(error)) from None
+    if faults:
+        raise NetlistError(faults[0])
+    return elements, wiring, netcheck.net_namer(ports, elements, wiring)
 
 
-def nodes_of(words):
-    """Positions of the node words of an X line: those before the model and its parameters."""
-    end = len(words)
-    while end > 1 and "=" in words[end - 1]:
-        end -= 1
-    return range(1, end - 1)
-
-
-def merge(text, net):
+def merge(path, cell, net):
     """The netlist with the net's resistors taken out and its pieces joined into one node."""
-    lines, dropped = [], 0
-    for number_, line in enumerate(text.splitlines(), 1):
+    _, wiring, net_of = read(path, cell)
+    dropped = {wire.name for wire in wiring
+               if wire.resistor and all(net_of(end) == net for end in wire.ends)}
+    if not dropped:
+        raise NetlistError(f"the netlist has no resistor of net {net}")
+    lines = []
+    for line in Path(path).read_text().splitlines():
         words = line.split()
-        if words and words[0][0] in "XxCcRr" and len(words) < 4:
-            raise NetlistError(f"line {number_} is garbled: {line.strip()!r}")
-        if words and words[0][0] in "Rr" and on_net(words[1], net) and on_net(words[2], net):
-            dropped += 1
+        if words and words[0] in dropped:
             continue
         if words and words[0][0] in "XxCcRr":
-            positions = nodes_of(words) if words[0][0] in "Xx" else range(1, 3)
-            for position in positions:
-                if on_net(words[position], net):
-                    words[position] = net
-            if words[0][0] in "Cc" and words[1] == words[2]:
+            words = [words[0]] + [net if net_of(word) == net else word for word in words[1:]]
+            if words[0][0] in "Cc" and words[1] == words[2] == net:
                 continue
             line = " ".join(words)
         lines.append(line)
-    if dropped == 0:
-        raise NetlistError(f"the netlist has no resistor of net {net}")
-    return "\n".join(lines) + "\n", dropped
+    return "\n".join(lines) + "\n", len(dropped)
 
 
-def read_net(text, net):
+def read_net(path, cell, net):
     """Resistors, wiring capacitance at each node and the gate nodes of the net. A capacitor
     between two pieces of the net is left out, as both its ends move together."""
-    resistors, wiring, gates = [], {}, []
-    for number_, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0][0] not in "XxRrCc":
+    elements, wiring, net_of = read(path, cell)
+    gates = [(device.name, device.gate) for device in elements
+             if isinstance(device, netcheck.Mos) and net_of(device.gate) == net]
+    resistors, capacitance = [], {}
+    for wire in wiring:
+        ends = [end for end in wire.ends if net_of(end) == net]
+        if not ends:
             continue
-        kind = words[0][0].upper()
-        if kind == "X":
-            positions = list(nodes_of(words))
-            if len(positions) == 4 and on_net(words[positions[1]], net):
-                gates.append((words[0], words[positions[1]]))
-            continue
-        if len(words) < 4:
-            raise NetlistError(f"line {number_} is garbled: {line.strip()!r}")
-        value = number(words[3])
-        if value is None or value <= 0:
-            raise NetlistError(f"line {number_} has no positive value: {line.strip()!r}")
-        ends = [node for node in words[1:3] if on_net(node, net)]
-        if kind == "R" and len(ends) == 2:
-            resistors.append((words[1], words[2], value))
-        elif kind == "R" and ends:
-            raise NetlistError(f"line {number_} joins net {net} to another: {line.strip()!r}")
-        elif kind == "C" and len(ends) == 1:
-            wiring[ends[0]] = wiring.get(ends[0], 0.0) + value
+        if wire.value is None or wire.value <= 0:
+            raise NetlistError(f"{wire.name} of net {net} has no positive value")
+        if wire.resistor and len(ends) == 1:
+            raise NetlistError(f"{wire.name} joins net {net} to another")
+        if wire.resistor:
+            resistors.append((*wire.ends, wire.value))
+        elif len(ends) == 1:
+            capacitance[ends[0]] = capacitance.get(ends[0], 0.0) + wire.value
     if not gates:
         raise NetlistError(f"no device gate is on net {net}")
     if not resistors:
         raise NetlistError(f"the netlist has no resistor of net {net}")
-    return resistors, wiring, gates
+    return resistors, capacitance, gates
 
 
-def elmore(text, net, pin_cap_ff):
+def elmore(path, cell, net, pin_cap_ff):
     """Elmore delay in ps from the port to each device gate, with the pin capacitance less
     the wiring's shared equally among the gates."""
-    resistors, wiring, gates = read_net(text, net)
+    resistors, wiring, gates = read_net(path, cell, net)
     wiring_ff = sum(wiring.values()) * 1e15
     if pin_cap_ff <= wiring_ff:
         raise NetlistError(f"pin capacitance {pin_cap_ff:g} fF is not above the wiring's "
@@ -145,9 +134,11 @@ def main(argv=None):
     joined.add_argument("netlist")
     joined.add_argument("net")
     joined.add_argument("--out", required=True)
+    joined.add_argument("--cell", help="the subcircuit (default: the netlist's file name)")
     estimate = commands.add_parser("elmore", help="Elmore delay from the port to each gate")
     estimate.add_argument("netlist")
     estimate.add_argument("net")
+    estimate.add_argument("--cell", help="the subcircuit (default: the netlist's file name)")
     source = estimate.add_mutually_exclusive_group(required=True)
     source.add_argument("--pin-cap-ff", type=float)
     source.add_argument("--pin-cap-from", help="a characterisation result.json, whose larger "
@@ -155,9 +146,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        text = Path(args.netlist).read_text()
+        cell = args.cell or Path(args.netlist).stem
         if args.command == "merge":
-            merged, dropped = merge(text, args.net)
+            merged, dropped = merge(args.netlist, cell, args.net)
             Path(args.out).parent.mkdir(parents=True, exist_ok=True)
             Path(args.out).write_text(merged)
             print(f"wrote {args.out} without the {dropped} resistors of net {args.net}")
@@ -165,7 +156,7 @@ def main(argv=None):
         pin_cap_ff = args.pin_cap_ff
         if args.pin_cap_from:
             pin_cap_ff = pin_capacitance(args.pin_cap_from)
-        delays, wiring_ff = elmore(text, args.net, pin_cap_ff)
+        delays, wiring_ff = elmore(args.netlist, cell, args.net, pin_cap_ff)
     except (OSError, NetlistError) as error:
         print(f"FAIL  {error}")
         return 1

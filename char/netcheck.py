@@ -52,6 +52,18 @@ class Diode:
 
 
 @dataclass
+class Wire:
+    """A resistor or capacitor of the extracted wiring; value is None when it cannot be read."""
+    name: str
+    ends: tuple
+    value: float = None
+
+    @property
+    def resistor(self):
+        return self.name[0].lower() == "r"
+
+
+@dataclass
 class Drawn:
     name: str
     kind: str
@@ -100,7 +112,7 @@ def logical_lines(text):
 
 
 def read_netlist(path, cell):
-    """(ports, elements, wiring nodes, faults) of the cell's .subckt. Elements are Mos and Diode records."""
+    """(ports, elements, wiring, faults) of the cell's .subckt. Elements are Mos and Diode records, wiring Wire records."""
     if not path.is_file():
         raise Unreadable(f"no netlist {path}")
     text = path.read_text(errors="replace")
@@ -151,7 +163,7 @@ def read_netlist(path, cell):
         elif letter in "rc":
             if len(words) < 3:
                 faults.append(f"{where}: cannot read '{line[:60]}'")
-            wiring += words[1:3]
+            wiring.append(Wire(words[0], tuple(words[1:3]), number(words[3]) if len(words) > 3 else None))
         elif letter in "xmd":
             element = read_device(words, where, faults)
             if element:
@@ -224,7 +236,8 @@ def net_namer(ports, elements, wiring):
     for element in elements:
         nodes = element.nodes if isinstance(element, Diode) else (element.drain, element.gate, element.source, element.bulk)
         spelled.update((node.lower(), node) for node in nodes)
-    spelled.update((node.lower(), node) for node in [*wiring, *ports])
+    spelled.update((node.lower(), node) for wire in wiring for node in wire.ends)
+    spelled.update((node.lower(), node) for node in ports)
 
     def net(node):
         node = node.lower()

@@ -17,7 +17,7 @@ import gate_rc  # noqa: E402
 
 def estimate(case, pin_cap_ff, net="A"):
     print(f"estimating {case} with {pin_cap_ff} fF")
-    return gate_rc.elmore((CASES / case).read_text(), net, pin_cap_ff)
+    return gate_rc.elmore(CASES / case, Path(case).stem, net, pin_cap_ff)
 
 
 # hand calculation: 1.5 fF of wiring to ground or Y, 2 fF of gate at the end,
@@ -54,7 +54,7 @@ def test_pin_just_above_the_wiring_passes():
 @pytest.mark.parametrize("case, net, pin_cap_ff, says", [
     ("ladder.spice", "A", 1.5, "not above the wiring"),
     ("ladder.spice", "B", 3.5, "no device gate is on net B"),
-    ("garbled_value.spice", "A", 3.5, "no positive value"),
+    ("garbled_value.spice", "A", 3.5, "Rw0 of net A has no positive value"),
     ("apart.spice", "A", 3.5, "not one connected piece"),
 ])
 def test_unusable_netlist_fails(case, net, pin_cap_ff, says):
@@ -71,7 +71,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_merge_joins_the_net_and_keeps_the_others():
-    merged, dropped = gate_rc.merge((CASES / "ladder.spice").read_text(), "A")
+    merged, dropped = gate_rc.merge(CASES / "ladder.spice", "ladder", "A")
     print(merged)
     assert dropped == 2
     lines = merged.splitlines()
@@ -85,7 +85,7 @@ def test_merge_joins_the_net_and_keeps_the_others():
 
 def test_merge_of_a_net_without_resistors_fails():
     with pytest.raises(gate_rc.NetlistError, match="no resistor of net B"):
-        gate_rc.merge((CASES / "ladder.spice").read_text(), "B")
+        gate_rc.merge(CASES / "ladder.spice", "ladder", "B")
 
 
 def test_pin_capacitance_is_the_larger_edge(tmp_path):
@@ -105,7 +105,20 @@ def test_unreadable_pin_capacitance_fails(tmp_path, text):
         gate_rc.pin_capacitance(path)
 
 
-def test_merge_of_a_garbled_line_fails():
+def test_merge_of_a_garbled_line_fails(tmp_path):
     text = (CASES / "ladder.spice").read_text().replace("Rw2 Y Y__t1 50", "Rw2 Y")
-    with pytest.raises(gate_rc.NetlistError, match="line 6 is garbled"):
-        gate_rc.merge(text, "A")
+    (tmp_path / "ladder.spice").write_text(text)
+    with pytest.raises(gate_rc.NetlistError, match="line 6: cannot read 'Rw2 Y'"):
+        gate_rc.merge(tmp_path / "ladder.spice", "ladder", "A")
+
+
+def test_other_subcircuit_fails():
+    with pytest.raises(gate_rc.NetlistError, match="no .subckt nokit"):
+        gate_rc.merge(CASES / "ladder.spice", "nokit", "A")
+
+
+def test_resistor_to_another_net_fails(tmp_path):
+    text = (CASES / "ladder.spice").read_text().replace("Rw2 Y Y__t1 50", "Rw2 Y A__t1 50")
+    (tmp_path / "ladder.spice").write_text(text)
+    with pytest.raises(gate_rc.NetlistError, match="Rw2 joins net A to another"):
+        gate_rc.elmore(tmp_path / "ladder.spice", "ladder", "A", 3.5)

@@ -81,20 +81,20 @@ MACRO gbhv__clkbuf_8
       RECT 7.810 0.580 7.980 0.910 ;
       RECT 9.370 0.580 9.540 0.910 ;
       RECT 3.635 1.550 10.010 1.750 ;
-      RECT 3.470 2.025 4.520 2.030 ;
-      RECT 4.690 2.025 4.860 3.035 ;
-      RECT 5.030 2.025 6.080 3.985 ;
-      RECT 6.250 2.025 6.420 3.035 ;
-      RECT 6.590 2.025 7.640 3.985 ;
-      RECT 7.810 2.025 7.980 3.035 ;
-      RECT 8.150 2.025 9.200 3.985 ;
-      RECT 9.370 2.025 9.540 3.035 ;
-      RECT 9.710 2.025 10.475 3.985 ;
       RECT 0.085 2.030 0.850 3.985 ;
       RECT 1.020 2.030 1.190 3.380 ;
       RECT 1.360 2.030 2.410 3.985 ;
       RECT 2.580 2.030 2.750 3.380 ;
-      RECT 2.920 2.030 4.520 3.985 ;
+      RECT 2.920 2.030 3.970 2.035 ;
+      RECT 2.920 2.035 4.520 3.985 ;
+      RECT 4.690 2.035 4.860 3.045 ;
+      RECT 5.030 2.035 6.080 3.985 ;
+      RECT 6.250 2.035 6.420 3.045 ;
+      RECT 6.590 2.035 7.640 3.985 ;
+      RECT 7.810 2.035 7.980 3.045 ;
+      RECT 8.150 2.035 9.200 3.985 ;
+      RECT 9.370 2.035 9.540 3.045 ;
+      RECT 9.710 2.035 10.475 3.985 ;
       RECT 0.000 3.985 10.560 4.155 ;
     LAYER met1 ;
       RECT 0.990 0.600 1.220 2.985 ;

@@ -16,6 +16,7 @@ const char* kSite = "gbhv";
 
 int usage() {
     std::cerr << "usage: gridbuffer cells OUT [CELL ...]\n"
+              << "       gridbuffer chain OUT NAME OUTPUT FINGERS:NWIDTH:PWIDTH ...\n"
               << "       gridbuffer list\n";
     return 2;
 }
@@ -28,29 +29,48 @@ void makeFolder(const fs::path& folder) {
                                  (error ? error.message() : "not a folder"));
 }
 
+// Write one cell's GDS, .mag views, manifest and, for a row cell, LEF
+void writeCell(const fs::path& out, const gb::Cell& cell, bool rowCell) {
+    gb::writers::writeGds(cell, (out / "gds" / (cell.name + ".gds")).string());
+    // a .mag names its children, so each child gets its own file
+    for (const gb::Cell* part : gb::hierarchy(cell))
+        gb::writers::writeFile((out / "mag" / (part->name + ".mag")).string(),
+                               gb::writers::magLayout(*part));
+    gb::writers::writeFile((out / "manifest" / (cell.name + ".json")).string(),
+                           gb::writers::deviceManifest(cell));
+    if (rowCell)
+        gb::writers::writeFile((out / "lef" / (cell.name + ".lef")).string(),
+                               gb::writers::lefMacro(cell, kSite));
+    std::cout << "wrote " << cell.name << "\n";
+}
+
+void makeFolders(const fs::path& out) {
+    for (const char* folder : {"gds", "lef", "mag", "manifest"}) makeFolder(out / folder);
+    gb::writers::writeFile((out / "lef" / "gbhv_site.lef").string(),
+                           gb::writers::lefSite(kSite, gb::cells::row::site,
+                                                gb::cells::row::height));
+}
+
 int writeCells(const fs::path& out, std::vector<std::string> names) {
     if (names.empty()) names = gb::cells::cellNames();
     // check every name before writing anything
     for (const std::string& name : names) gb::cells::build(name);
 
-    for (const char* folder : {"gds", "lef", "mag", "manifest"}) makeFolder(out / folder);
-    gb::writers::writeFile((out / "lef" / "gbhv_site.lef").string(),
-                           gb::writers::lefSite(kSite, gb::cells::row::site,
-                                                gb::cells::row::height));
-    for (const std::string& name : names) {
-        auto cell = gb::cells::build(name);
-        gb::writers::writeGds(*cell, (out / "gds" / (name + ".gds")).string());
-        // a .mag names its children, so each child gets its own file
-        for (const gb::Cell* part : gb::hierarchy(*cell))
-            gb::writers::writeFile((out / "mag" / (part->name + ".mag")).string(),
-                                   gb::writers::magLayout(*part));
-        gb::writers::writeFile((out / "manifest" / (name + ".json")).string(),
-                               gb::writers::deviceManifest(*cell));
-        if (gb::cells::isRowCell(name))
-            gb::writers::writeFile((out / "lef" / (name + ".lef")).string(),
-                                   gb::writers::lefMacro(*cell, kSite));
-        std::cout << "wrote " << name << "\n";
-    }
+    makeFolders(out);
+    for (const std::string& name : names)
+        writeCell(out, *gb::cells::build(name), gb::cells::isRowCell(name));
+    return 0;
+}
+
+// An inverter chain of any sizing, for the trim of the clock buffers on their extracted path
+int writeChain(const fs::path& out, const std::string& name, const std::string& output,
+               const std::vector<std::string>& stageTexts) {
+    std::vector<gb::cells::Stage> stages;
+    for (const std::string& text : stageTexts) stages.push_back(gb::cells::parseStage(text));
+    auto cell = gb::cells::inverterChain(name, stages, output);
+
+    makeFolders(out);
+    writeCell(out, *cell, true);
     return 0;
 }
 
@@ -65,6 +85,9 @@ int main(int argc, char** argv) {
         }
         if (args.size() >= 2 && args[0] == "cells")
             return writeCells(args[1], std::vector<std::string>(args.begin() + 2, args.end()));
+        if (args.size() >= 5 && args[0] == "chain")
+            return writeChain(args[1], args[2], args[3],
+                              std::vector<std::string>(args.begin() + 4, args.end()));
         return usage();
     } catch (const std::exception& error) {
         std::cerr << "gridbuffer: " << error.what() << "\n";

@@ -62,7 +62,9 @@ Cload13 out13 VGND 100f
 Cload14 out14 VGND 100f
 Cload15 out15 VGND 100f
 
-* start from the operating point and measure the second period
+* start from the operating point and measure the second period, with the sparse solver
+* that handles the resistor networks of extracted cells fastest
+.option klu
 .tran 5p 17.5n
 
 .control
@@ -76,6 +78,32 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran delay_fall_$$k TRIG v(CLK) VAL=$half FALL=2 TARG v(out$$k) VAL=$half FALL=2
   meas tran slew_rise_$$k TRIG v(out$$k) VAL=$low RISE=2 TARG v(out$$k) VAL=$high RISE=2
   meas tran slew_fall_$$k TRIG v(out$$k) VAL=$high FALL=2 TARG v(out$$k) VAL=$low FALL=2
+end
+foreach net trunk branch0 branch1 branch2 branch3
+  meas tran delay_rise_$$net TRIG v(CLK) VAL=$half RISE=2 TARG v($$net) VAL=$half RISE=2
+  meas tran delay_fall_$$net TRIG v(CLK) VAL=$half FALL=2 TARG v($$net) VAL=$half FALL=2
+end
+
+* each stage from its own input, for the stage-by-stage sum of the distortion
+foreach k 0 1 2 3
+  meas tran stage_rise_branch$$k TRIG v(trunk) VAL=$half RISE=2 TARG v(branch$$k) VAL=$half RISE=2
+  meas tran stage_fall_branch$$k TRIG v(trunk) VAL=$half FALL=2 TARG v(branch$$k) VAL=$half FALL=2
+end
+foreach k 0 1 2 3
+  meas tran stage_rise_leaf$$k TRIG v(branch0) VAL=$half RISE=2 TARG v(out$$k) VAL=$half RISE=2
+  meas tran stage_fall_leaf$$k TRIG v(branch0) VAL=$half FALL=2 TARG v(out$$k) VAL=$half FALL=2
+end
+foreach k 4 5 6 7
+  meas tran stage_rise_leaf$$k TRIG v(branch1) VAL=$half RISE=2 TARG v(out$$k) VAL=$half RISE=2
+  meas tran stage_fall_leaf$$k TRIG v(branch1) VAL=$half FALL=2 TARG v(out$$k) VAL=$half FALL=2
+end
+foreach k 8 9 10 11
+  meas tran stage_rise_leaf$$k TRIG v(branch2) VAL=$half RISE=2 TARG v(out$$k) VAL=$half RISE=2
+  meas tran stage_fall_leaf$$k TRIG v(branch2) VAL=$half FALL=2 TARG v(out$$k) VAL=$half FALL=2
+end
+foreach k 12 13 14 15
+  meas tran stage_rise_leaf$$k TRIG v(branch3) VAL=$half RISE=2 TARG v(out$$k) VAL=$half RISE=2
+  meas tran stage_fall_leaf$$k TRIG v(branch3) VAL=$half FALL=2 TARG v(out$$k) VAL=$half FALL=2
 end
 echo bench finished
 .endc

@@ -23,9 +23,12 @@ ROOT = BENCH.parent.parent
 TREE_DECK = BENCH / "clkfan_16.spice"
 CURRENT_DECK = BENCH / "device_current.spice"
 CANDIDATES = BENCH / "candidates.txt"
+EXTRACT_CONFIG = BENCH / "extract.toml"
+GENERATOR = ROOT / "build" / "gen" / "gridbuffer"
+EXTRACTED = ROOT / "build" / "extracted"
 SPEC = ROOT / "signoff" / "clkfan.limits.toml"
 CELL_CLKBUF_8 = ROOT / "cells" / "gbhv__clkbuf_8.spice"
-CELL_CLKBUF_16 = BENCH / "gbhv__clkbuf_16.spice"
+CELL_CLKBUF_16 = ROOT / "cells" / "gbhv__clkbuf_16.spice"
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -46,6 +49,8 @@ WIDTH_LOWER = np.full(len(WIDTH_NAMES), WIDTH_MIN)
 WIDTH_UPPER = np.array([WIDTH_MAX[NFET], WIDTH_MAX[PFET]] * 4)
 FIT_STEP = 0.05
 MOVE_LIMIT = FIT_STEP
+TILES = 4
+STAGE_SUM_TOLERANCE = 1.0  # ps
 SIMPLEX_PIVOTS = 1000
 GRID_WALK_STEPS = 200
 
@@ -250,7 +255,41 @@ def tree_measure_names():
     names = ["input_high"]
     for kind in ("high", "delay_rise", "delay_fall", "slew_rise", "slew_fall"):
         names += [f"{kind}_{k}" for k in range(OUTPUTS)]
+    nets = ["trunk"] + [f"branch{k}" for k in range(TILES)]
+    names += [f"delay_{edge}_{net}" for edge in ("rise", "fall") for net in nets]
+    names += [f"stage_{edge}_branch{k}" for edge in ("rise", "fall") for k in range(TILES)]
+    names += [f"stage_{edge}_leaf{k}" for edge in ("rise", "fall") for k in range(OUTPUTS)]
     return names
+
+
+def stage_sum(values, output):
+    """Each buffer stage's falling minus rising delay on the path to one output, in ps.
+
+    Every stage is a non-inverting buffer, so the output's high time exceeds the input's by the
+    sum of these differences. The stage delays are measured from each stage's own input, apart
+    from the high times, so the sum is a second measurement of the output's DCD.
+    """
+    branch = f"branch{output // (OUTPUTS // TILES)}"
+    stages = {"root": ("delay_fall_trunk", "delay_rise_trunk"),
+              "branch": (f"stage_fall_{branch}", f"stage_rise_{branch}"),
+              "leaf": (f"stage_fall_leaf{output}", f"stage_rise_leaf{output}")}
+    parts = {}
+    for stage, (fall, rise) in stages.items():
+        if fall not in values or rise not in values:
+            raise SizingError(f"stage sum: no {fall if fall not in values else rise}")
+        parts[stage] = (values[fall] - values[rise]) * 1e12
+    return parts
+
+
+def check_stage_sums(values, label):
+    """Every output's DCD from its high time must equal its stage sum within the tolerance."""
+    for output in range(OUTPUTS):
+        dcd = (values[f"high_{output}"] - values["input_high"]) * 1e12
+        total = sum(stage_sum(values, output).values())
+        if not abs(total - dcd) <= STAGE_SUM_TOLERANCE:
+            raise SizingError(f"{label}: output {output} has a DCD of {dcd:.2f} ps from its high "
+                              f"time and {total:.2f} ps from its stages, more than "
+                              f"{STAGE_SUM_TOLERANCE:g} ps apart")
 
 
 def summarize_tree(values):
@@ -259,7 +298,9 @@ def summarize_tree(values):
         return np.array([values[f"{kind}_{k}"] for k in range(OUTPUTS)]) * 1e12
 
     dcd = column("high") - values["input_high"] * 1e12
-    return {"dcd": float(dcd[np.argmax(np.abs(dcd))]),
+    worst = int(np.argmax(np.abs(dcd)))
+    return {"dcd": float(dcd[worst]), "worst_output": worst,
+            "stages": stage_sum(values, worst),
             "delay_rise": float(column("delay_rise").mean()),
             "delay_fall": float(column("delay_fall").mean()),
             "slew_rise": float(column("slew_rise").max()),
@@ -313,6 +354,63 @@ def prepare_cells(candidate, folder):
     return paths, stages
 
 
+def stage_text(stage):
+    """The generator's FINGERS:NWIDTH:PWIDTH, widths in nm."""
+    return f"{stage.fingers}:{round(stage.nfet_width * 1000)}:{round(stage.pfet_width * 1000)}"
+
+
+def run_tool(command, folder, label, what):
+    """Run a build step with its log in the run folder; a non-zero exit fails."""
+    folder.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run([str(c) for c in command], cwd=ROOT, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True)
+    log = folder / f"{what}.log"
+    log.write_text(" ".join(str(c) for c in command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SizingError(f"{label}: {what} exited with {result.returncode}, see {log}")
+
+
+def extract_cells(candidate, paths, stages, folder):
+    """Return the rc-extracted netlists of a candidate's two cells.
+
+    The committed sizing uses the netlists of `make extract`. Any other row is drawn by the
+    generator's chain command and extracted against the schematics written for it.
+    """
+    if candidate.from_cells:
+        extracted = {name: EXTRACTED / f"{name}.spice" for name in CELLS}
+        for path in extracted.values():
+            if not path.is_file():
+                raise SizingError(f"{candidate.name}: {path} is missing; run make extract")
+        return extracted
+    if not GENERATOR.is_file():
+        raise SizingError(f"{candidate.name}: {GENERATOR} is missing; run make generator")
+    label = f"{candidate.name} extraction"
+    for name in CELLS:
+        run_tool([GENERATOR, "chain", folder / "layout", name, "X"]
+                 + [stage_text(stage) for stage in stages[name]], folder, label, f"chain_{name}")
+    schematics = {paths[name].parent for name in CELLS}
+    if len(schematics) != 1:
+        raise SizingError(f"{label}: the two schematics are in different folders")
+    run_tool(["signoff", "extract", "-j", "1", "-D", f"layouts={folder / 'layout' / 'gds'}",
+              "-D", f"schematics={schematics.pop()}", "--out", folder / "signoff",
+              "--to", folder / "extracted", EXTRACT_CONFIG, *CELLS], folder, label, "extract")
+    extracted = {name: folder / "extracted" / f"{name}.spice" for name in CELLS}
+    for name, path in extracted.items():
+        if not path.is_file():
+            raise SizingError(f"{label}: signoff extract wrote no {path}")
+    return extracted
+
+
+def prepare_extracted(candidates, paths, stages, build, jobs):
+    """Extract every candidate, several at a time, and return their netlist paths."""
+    tasks = [((candidate.name, "extraction"),
+              lambda c=candidate: extract_cells(c, paths[c.name], stages[c.name],
+                                                build / c.name))
+             for candidate in candidates]
+    results = run_pool(tasks, jobs)
+    return {c.name: results[(c.name, "extraction")] for c in candidates}
+
+
 def run_pool(tasks, jobs):
     """Run (label, function) pairs, report each as it ends, and fail on any error."""
     results, failures = {}, []
@@ -349,7 +447,9 @@ def run_tree(candidate, corner, paths, build):
                   clkbuf_16=paths["gbhv__clkbuf_16"])
     start = time.monotonic()
     log = run_ngspice(build / candidate.name / corner.name, deck, label)
-    figures = summarize_tree(parse_measures(log, tree_measure_names(), label))
+    values = parse_measures(log, tree_measure_names(), label)
+    check_stage_sums(values, label)
+    figures = summarize_tree(values)
     figures["seconds"] = time.monotonic() - start
     return figures
 
@@ -384,6 +484,16 @@ def print_tables(candidates, corners, stages, figures, out):
             lines.append(f"  {candidate.name:<20}{corner.name:>14}{f['dcd']:8.1f}"
                          f"{f['delay_rise']:12.1f}{f['delay_fall']:12.1f}"
                          f"{f['slew_rise']:11.1f}{f['slew_fall']:11.1f}{f['seconds']:8.1f}")
+    lines += ["", "DCD of the worst output by stage (falling minus rising delay of each buffer), ps"]
+    lines.append(f"  {'candidate':<20}{'corner':>14}{'output':>8}{'root':>8}{'branch':>8}"
+                 f"{'leaf':>8}{'sum':>8}{'DCD':>8}")
+    for candidate in candidates:
+        for corner in corners:
+            f = figures[(candidate.name, corner.name)]
+            parts = f["stages"]
+            lines.append(f"  {candidate.name:<20}{corner.name:>14}{f['worst_output']:8d}"
+                         + "".join(f"{parts[s]:8.2f}" for s in ("root", "branch", "leaf"))
+                         + f"{sum(parts.values()):8.2f}{f['dcd']:8.2f}")
     text = "\n".join(lines) + "\n"
     print(text, end="")
     out.write(text)
@@ -598,8 +708,26 @@ def search(start, evaluate, corners, iterations, move_limit=MOVE_LIMIT):
     return records, best
 
 
-def run_fit(start, corners, build, jobs, iterations, move_limit=MOVE_LIMIT):
-    """Run the fit search on the tree bench from the start candidate."""
+def measure_shift(start, paths, stages, corners, build, jobs):
+    """Each corner's DCD on the start's rc-extracted layout less that on its schematics, in ps."""
+    extracted = prepare_extracted([start], {start.name: paths}, {start.name: stages},
+                                  build / "extracted", jobs)[start.name]
+    tasks = []
+    for kind, cells in (("schematic", paths), ("extracted", extracted)):
+        tasks += [((kind, corner.name),
+                   lambda c=corner, k=kind, p=cells: run_tree(start, c, p, build / k))
+                  for corner in corners]
+    figures = run_pool(tasks, jobs)
+    return {corner.name: figures[("extracted", corner.name)]["dcd"]
+            - figures[("schematic", corner.name)]["dcd"] for corner in corners}
+
+
+def run_fit(start, corners, build, jobs, iterations, move_limit=MOVE_LIMIT, extracted=False,
+            shift=None):
+    """Run the fit search on the tree bench from the start candidate.
+
+    With a shift, every run is a schematic run whose DCD is moved by the shift of its corner.
+    """
     _, start_stages = prepare_cells(start, build / "iteration_0")
     corner_names = [c.name for c in corners]
 
@@ -607,12 +735,17 @@ def run_fit(start, corners, build, jobs, iterations, move_limit=MOVE_LIMIT):
         candidates = [Candidate(name, widths_to_stages(widths, start_stages))
                       for name, widths in runs]
         paths = {c.name: prepare_cells(c, build / c.name)[0] for c in candidates}
+        if extracted:
+            paths = prepare_extracted(candidates, paths,
+                                      {c.name: c.stages for c in candidates}, build, jobs)
         tasks = [((c.name, corner.name),
                   lambda a=c, b=corner: run_tree(a, b, paths[a.name], build))
                  for c in candidates for corner in corners]
         figures = run_pool(tasks, jobs)
+        moved = shift or {}
         return {c.name: {corner.name: figures[(c.name, corner.name)]["dcd"]
-                         for corner in corners} for c in candidates}
+                         + moved.get(corner.name, 0.0) for corner in corners}
+                for c in candidates}
 
     print(f"== fit search from {start.name}, {iterations} iterations at most, moves up to "
           f"{move_limit:g} um, {jobs} runs at a time", flush=True)
@@ -621,9 +754,13 @@ def run_fit(start, corners, build, jobs, iterations, move_limit=MOVE_LIMIT):
     return start_stages, records, best
 
 
-def print_fit(start, start_stages, corners, records, best, out):
+def print_fit(start, start_stages, corners, records, best, out, shift=None):
     fingers = " ".join(str(stage.fingers) for name in CELLS for stage in start_stages[name])
-    lines = ["", f"Fit search from {start.name} (fingers {fingers}; widths in um, DCD in ps)",
+    lines = ["", f"Fit search from {start.name} (fingers {fingers}; widths in um, DCD in ps)"]
+    if shift:
+        lines += ["  DCD is the schematic's plus the shift of the start's rc-extracted layout:",
+                  "  " + "  ".join(f"{c.name} {shift[c.name]:+.1f}" for c in corners)]
+    lines += [
              "  " + f"{'iteration':<11}" + "".join(f"{n:>24}" for n in WIDTH_NAMES)]
     for entry in records:
         lines.append(f"  {entry['iteration']:<11}" + "".join(f"{w:24.3f}" for w in entry["widths"]))
@@ -657,11 +794,17 @@ def main(argv=None):
     parser.add_argument("--iterations", type=int, default=3, help="fit iterations at most")
     parser.add_argument("--move-limit", type=float, default=MOVE_LIMIT,
                         help="largest change of a width in one fit iteration, um")
+    parser.add_argument("--extracted", action="store_true",
+                        help="run the rc-extracted layouts of the candidates, in BUILD/extracted")
+    parser.add_argument("--shift", action="store_true",
+                        help="fit on schematics moved by the start's extracted-minus-schematic DCD")
     args = parser.parse_args(argv)
 
     # Take the run folder as an absolute path, because each ngspice run starts in a folder of its
     # own and reads the generated schematics by the path written into its deck
     args.build = args.build.resolve()
+    if args.extracted:
+        args.build = args.build / "extracted"
 
     start = time.monotonic()
     try:
@@ -670,6 +813,12 @@ def main(argv=None):
             raise SizingError("--jobs must be at least 1")
         if args.fit and (args.only or args.currents):
             raise SizingError("--fit cannot be combined with --only or --currents")
+        if args.shift and (not args.fit or args.extracted):
+            raise SizingError("--shift needs --fit and runs schematics, so not --extracted")
+        if args.extracted and args.currents:
+            raise SizingError("--extracted cannot be combined with --currents")
+        if (args.extracted or args.shift) and shutil.which("signoff") is None:
+            raise SizingError("signoff is not on PATH")
         if args.iterations < 1:
             raise SizingError("--iterations must be at least 1")
         if not args.move_limit >= GRID:
@@ -718,17 +867,29 @@ def main(argv=None):
 
         # search from one candidate
         if args.fit:
-            fit_build = args.build / "fit" / args.fit
+            fit_build = args.build / "fit" / (args.fit + ("_shifted" if args.shift else ""))
+            shift = None
+            if args.shift:
+                print(f"== extracted-minus-schematic shift of {args.fit}", flush=True)
+                shift = measure_shift(candidates[0], paths[args.fit], stages[args.fit], corners,
+                                      fit_build / "shift", args.jobs)
+                print("  " + "  ".join(f"{c} {v:+.1f} ps" for c, v in shift.items()), flush=True)
             start_stages, records, best = run_fit(candidates[0], corners, fit_build, args.jobs,
-                                                  args.iterations, args.move_limit)
+                                                  args.iterations, args.move_limit,
+                                                  args.extracted, shift)
             with open(fit_build / "summary.txt", "w") as out:
                 out.write("$ " + " ".join([Path(sys.argv[0]).name] + (argv or sys.argv[1:])) + "\n")
-                print_fit(candidates[0], start_stages, corners, records, best, out)
+                print_fit(candidates[0], start_stages, corners, records, best, out, shift)
             with open(fit_build / "iterations.json", "w") as out:
                 json.dump({"start": args.fit, "widths": WIDTH_NAMES, "best": best,
-                           "iterations": records}, out, indent=1)
+                           "shift": shift, "iterations": records}, out, indent=1)
             print(f"== fit search took {time.monotonic() - start:.0f} s")
             return 0
+
+        # draw and extract every candidate
+        if args.extracted:
+            print(f"== extracting {len(candidates)} candidates", flush=True)
+            paths = prepare_extracted(candidates, paths, stages, args.build, args.jobs)
 
         # run every candidate at every corner
         print(f"== {len(candidates)} candidates at {len(corners)} corners, {args.jobs} at a time",

@@ -9,8 +9,8 @@ module fanout (clk, clk_out);
   wire [3:0] branch;
   wire [15:0] drive;
 
-  // root buffer
-  gbhv__clkbuf_8 u_root (.A(clk), .X(root));
+  // root buffer, which drives the four branch nets across the die
+  gbhv__clkbuf_16 u_root (.A(clk), .X(root));
 
   // one branch buffer for each side of the die
   gbhv__clkbuf_8 u_branch_0 (.A(root), .X(branch[0]));

@@ -19,7 +19,8 @@ def netlist():
     lines = [f"// {HEADER}", "// fanout: a clock fan-out tree of every gbhv logic cell", "",
              "module fanout (clk, clk_out);", "  input clk;", f"  output [{outputs - 1}:0] clk_out;", "",
              "  wire root;", f"  wire [{SIDES - 1}:0] branch;", f"  wire [{outputs - 1}:0] drive;", "",
-             "  // root buffer", "  gbhv__clkbuf_8 u_root (.A(clk), .X(root));", "",
+             "  // root buffer, which drives the four branch nets across the die",
+             "  gbhv__clkbuf_16 u_root (.A(clk), .X(root));", "",
              "  // one branch buffer for each side of the die"]
     lines += [f"  gbhv__clkbuf_8 u_branch_{side} (.A(root), .X(branch[{side}]));" for side in range(SIDES)]
 

@@ -10,19 +10,21 @@ namespace gb::cells {
 namespace {
 
 // One letter a cell: i inv_1, m inv_1 mirrored, v inv_4, w inv_4 mirrored, c clkbuf_8,
-// d clkbuf_8 mirrored, f fill_1, T tap_2.
-// Odd rows are flipped, so rows 0 and 1 share VPWR, 1 and 2 VGND, 2 and 3 VPWR, 3 and 4 VGND,
-// 4 and 5 VPWR, and 5 and 6 VGND.
+// d clkbuf_8 mirrored, b clkbuf_16, e clkbuf_16 mirrored, f fill_1, T tap_2.
+// Odd rows are flipped, so rows 0 and 1 share VPWR, 1 and 2 VGND, 2 and 3 VPWR, and so on.
+// The first seven rows are lengthened by an inv_4, a tap, a fill and two inv_1 to the length of
+// a clkbuf_16 between two taps, and keep their end cells.
 const std::vector<std::string> kRows = {
-    "iimmifiTifTfm",   // inv pairs in every flip, inv fill inv, tap beside inv and fill
-    "iTimfififTiTfm",  // tap over an inv; taps one site off and level with row 0
-    "imTififiTifTfm",  // tap over an inv across VGND; taps one site off and level with row 1
-    "fiTimfiffTimffTf", // fill at both ends, tap beside the end fill; taps two and one off row 2
-    "imiifiTifimm",    // tap two sites off row 3 across VGND
-    "vwTvfif",         // inv_4 in both flips, beside a tap, a fill and inv_1
-    "cTiif",           // clkbuf_8 at a row end and beside a tap, under inv_4 across VGND
+    "iimmifiTifTfm" "vTfim",   // inv pairs in every flip, inv fill inv, tap beside inv and fill
+    "iTimfififTiTfm" "wTfmi",  // tap over an inv; taps one site off and level with row 0
+    "imTififiTifTfm" "vTfim",  // tap over an inv across VGND; taps one site off and level with row 1
+    "fiTimfiffTimffTf" "wimTf", // fill at both ends, tap beside the end fill; taps two and one off row 2
+    "imiifiTifimm" "vTfim",    // tap two sites off row 3 across VGND
+    "vwTvfif" "wTfmi",         // inv_4 in both flips, beside a tap, a fill and inv_1
+    "cTiif" "vTfim",           // clkbuf_8 at a row end and beside a tap, above inv_4 across VGND
+    "TbTff",                   // clkbuf_16 between taps, above clkbuf_8 and inv_4 across VPWR
+    "fTeTf",                   // clkbuf_16 mirrored, above clkbuf_16 across VGND
 };
-
 struct Part {
     char base;
     bool mirrored;
@@ -30,13 +32,15 @@ struct Part {
 
 const std::map<char, Part> kLetters = {
     {'i', {'i', false}}, {'m', {'i', true}}, {'v', {'v', false}}, {'w', {'v', true}},
-    {'c', {'c', false}}, {'d', {'c', true}}, {'f', {'f', false}}, {'T', {'T', false}}};
+    {'c', {'c', false}}, {'d', {'c', true}}, {'b', {'b', false}}, {'e', {'b', true}},
+    {'f', {'f', false}}, {'T', {'T', false}}};
 
 }  // namespace
 
 std::shared_ptr<Cell> abutmentArray() {
     const std::map<char, std::shared_ptr<const Cell>> parts = {
-        {'i', inv1()}, {'v', inv4()}, {'c', clkbuf8()}, {'f', fill1()}, {'T', tap2()}};
+        {'i', inv1()}, {'v', inv4()}, {'c', clkbuf8()}, {'b', clkbuf16()}, {'f', fill1()},
+        {'T', tap2()}};
     auto cell = std::make_shared<Cell>();
     cell->name = "gbhv__abut_array";
     cell->cellClass = CellClass::Block;

@@ -238,8 +238,14 @@ std::shared_ptr<Cell> inv1() { return inverterChain("gbhv__inv_1", {{1, 750, 150
 std::shared_ptr<Cell> inv4() { return inverterChain("gbhv__inv_4", {{4, 750, 1500}}, "Y"); }
 
 std::shared_ptr<Cell> clkbuf8() {
-    // sized for the least duty-cycle distortion over five corners (doc/sizing.rst)
-    return inverterChain("gbhv__clkbuf_8", {{4, 420, 1500}, {8, 420, 1150}}, "X");
+    // trimmed for the least duty-cycle distortion over five corners on the extracted path
+    // (doc/sizing.rst)
+    return inverterChain("gbhv__clkbuf_8", {{4, 420, 1500}, {8, 420, 1175}}, "X");
+}
+
+std::shared_ptr<Cell> clkbuf16() {
+    // trimmed with gbhv__clkbuf_8 on the extracted path (doc/sizing.rst)
+    return inverterChain("gbhv__clkbuf_16", {{8, 635, 1180}, {16, 450, 1200}}, "X");
 }
 
 std::shared_ptr<Cell> tap2() {

@@ -1,6 +1,7 @@
 // Cell registry
 #include "cells/library.hpp"
 
+#include <sstream>
 #include <stdexcept>
 
 namespace gb::cells {
@@ -19,6 +20,7 @@ const std::vector<Entry>& entries() {
         {"gbhv__inv_1", inv1, true},
         {"gbhv__inv_4", inv4, true},
         {"gbhv__clkbuf_8", clkbuf8, true},
+        {"gbhv__clkbuf_16", clkbuf16, true},
         {"gbhv__tap_2", tap2, true},
         {"gbhv__fill_1", fill1, true},
         {"gbhv__abut_array", abutmentArray, false},
@@ -41,6 +43,25 @@ const std::vector<std::string>& cellNames() {
         return list;
     }();
     return names;
+}
+
+Stage parseStage(const std::string& text) {
+    std::istringstream in(text);
+    Stage stage;
+    char first = 0;
+    char second = 0;
+    long long nWidth = 0;
+    long long pWidth = 0;
+    if (!(in >> stage.fingers >> first >> nWidth >> second >> pWidth) || first != ':' ||
+        second != ':' || in.peek() != std::char_traits<char>::eof())
+        throw std::invalid_argument("stage " + text + " is not FINGERS:NWIDTH:PWIDTH");
+    if (stage.fingers < 1 || nWidth <= 0 || pWidth <= 0)
+        throw std::invalid_argument("stage " + text + " needs a finger and positive widths");
+    if (nWidth % 5 != 0 || pWidth % 5 != 0)
+        throw std::invalid_argument("stage " + text + " has a width off the 5 nm grid");
+    stage.nWidth = Coord(nWidth);
+    stage.pWidth = Coord(pWidth);
+    return stage;
 }
 
 bool isRowCell(const std::string& name) { return find(name).rowCell; }

@@ -16,6 +16,10 @@ struct Stage {
     Coord pWidth = 0;
 };
 
+// A stage written FINGERS:NWIDTH:PWIDTH, widths in nm on the 5 nm grid; throws
+// std::invalid_argument for anything else
+Stage parseStage(const std::string& text);
+
 // Inverters in a row, each driving the next; the first gate is A
 std::shared_ptr<Cell> inverterChain(const std::string& name, const std::vector<Stage>& stages,
                                     const std::string& output);
@@ -23,6 +27,7 @@ std::shared_ptr<Cell> inverterChain(const std::string& name, const std::vector<S
 std::shared_ptr<Cell> inv1();
 std::shared_ptr<Cell> inv4();
 std::shared_ptr<Cell> clkbuf8();
+std::shared_ptr<Cell> clkbuf16();
 std::shared_ptr<Cell> tap2();
 std::shared_ptr<Cell> fill1();
 std::shared_ptr<Cell> abutmentArray();

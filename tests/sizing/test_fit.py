@@ -258,7 +258,13 @@ def tree_output(high_ps):
     for k in range(sizing.OUTPUTS):
         lines += [f"high_{k} = {5e-9 + high_ps * 1e-12:.6e}", f"delay_rise_{k} = 7.0e-10",
                   f"delay_fall_{k} = 6.9e-10", f"slew_rise_{k} = 1.0e-10",
-                  f"slew_fall_{k} = 1.1e-10"]
+                  f"slew_fall_{k} = 1.1e-10", f"stage_rise_leaf{k} = 2.4e-10",
+                  f"stage_fall_leaf{k} = 2.4e-10"]
+    # put the whole distortion in the root stage, so that the stage sums agree
+    lines += ["delay_rise_trunk = 2.3e-10", f"delay_fall_trunk = {2.3e-10 + high_ps * 1e-12:.6e}"]
+    for k in range(sizing.TILES):
+        lines += [f"delay_rise_branch{k} = 4.6e-10", f"delay_fall_branch{k} = 4.6e-10",
+                  f"stage_rise_branch{k} = 2.3e-10", f"stage_fall_branch{k} = 2.3e-10"]
     return "\n".join(lines + ["bench finished", ""])
 
 

@@ -78,6 +78,24 @@ def tree_values(high_ps):
         values[f"slew_fall_{k}"] = 110e-12
     for k, high in high_ps.items():
         values[f"high_{k}"] = 5e-9 + high * 1e-12
+    return stage_values({}) | values
+
+
+def stage_values(high_ps, root=(230.0, 228.0), branch=(235.0, 231.0), leaf=(235.0, 237.5)):
+    """Stage delays (rise, fall in ps) and output high times that agree with them.
+
+    Every output's high time is the input's plus the stage sum, plus high_ps[output] on top.
+    """
+    values = {"input_high": 5e-9, "delay_rise_trunk": root[0] * 1e-12,
+              "delay_fall_trunk": root[1] * 1e-12}
+    for k in range(sizing.TILES):
+        values[f"stage_rise_branch{k}"] = branch[0] * 1e-12
+        values[f"stage_fall_branch{k}"] = branch[1] * 1e-12
+    total = (root[1] - root[0]) + (branch[1] - branch[0]) + (leaf[1] - leaf[0])
+    for k in range(sizing.OUTPUTS):
+        values[f"stage_rise_leaf{k}"] = leaf[0] * 1e-12
+        values[f"stage_fall_leaf{k}"] = leaf[1] * 1e-12
+        values[f"high_{k}"] = 5e-9 + (total + high_ps.get(k, 0.0)) * 1e-12
     return values
 
 
@@ -101,6 +119,49 @@ def test_slowest_transition_and_mean_delay():
     assert figures["slew_fall"] == pytest.approx(140.0)
     assert figures["delay_rise"] == pytest.approx(701.0)
     assert figures["delay_fall"] == pytest.approx(690.0)
+
+
+# stage-by-stage sum
+
+def test_stage_sum_takes_falling_minus_rising():
+    parts = sizing.stage_sum(stage_values({}), 6)
+    assert parts == pytest.approx({"root": -2.0, "branch": -4.0, "leaf": 2.5})
+
+
+def test_stage_sum_takes_the_output_tile():
+    values = stage_values({})
+    values["stage_fall_branch1"] = 239e-12
+    assert sizing.stage_sum(values, 3)["branch"] == pytest.approx(-4.0)
+    assert sizing.stage_sum(values, 4)["branch"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("offset", [0.99, -0.99])
+def test_stage_sum_within_tolerance_passes(offset):
+    sizing.check_stage_sums(stage_values({9: offset}), "case at sf")
+
+
+@pytest.mark.parametrize("offset", [1.01, -1.01])
+def test_stage_sum_past_tolerance_fails(offset):
+    with pytest.raises(SizingError, match="case at sf: output 9 has a DCD"):
+        sizing.check_stage_sums(stage_values({9: offset}), "case at sf")
+
+
+def test_swapped_stage_edges_fail():
+    # the high times of one sizing against stage delays read with rise and fall swapped
+    values = stage_values({})
+    swapped = stage_values({}, root=(228.0, 230.0), branch=(231.0, 235.0), leaf=(237.5, 235.0))
+    for name in values:
+        if name.startswith(("stage_", "delay_")):
+            values[name] = swapped[name]
+    with pytest.raises(SizingError, match="more than 1 ps apart"):
+        sizing.check_stage_sums(values, "case at sf")
+
+
+def test_stage_sum_needs_every_measure():
+    values = stage_values({})
+    del values["stage_rise_leaf13"]
+    with pytest.raises(SizingError, match="no stage_rise_leaf13"):
+        sizing.stage_sum(values, 13)
 
 
 # layout limits
@@ -288,3 +349,82 @@ def test_relative_build_folder_reaches_the_schematics(tmp_path, monkeypatch):
     assert sizing.main(arguments) == 1
     log = (tmp_path / "relative" / "build" / "first_sizing" / "tt_025C_3v30" / "ngspice.log").read_text()
     assert "2 includes found" in log, log
+
+
+# extracted path
+
+def fake_tools(tmp_path, monkeypatch, extract_script):
+    """A stand-in generator, and a stand-in signoff that runs extract_script."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    generator = tools / "gridbuffer"
+    generator.write_text('#!/bin/sh\necho "$@" >> "$(dirname "$0")/chain_calls"\n')
+    generator.chmod(0o755)
+    monkeypatch.setattr(sizing, "GENERATOR", generator)
+    signoff = tools / "signoff"
+    signoff.write_text("#!/bin/sh\n" + extract_script)
+    signoff.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{sizing.os.environ['PATH']}")
+    return tools
+
+
+# write an empty netlist for each cell into the folder after --to
+WRITE_NETLISTS = ('while [ "$1" != "--to" ]; do shift; done\n'
+                  'mkdir -p "$2" && touch "$2/gbhv__clkbuf_8.spice" "$2/gbhv__clkbuf_16.spice"\n')
+
+
+def extracted_candidate(tmp_path):
+    candidate = sizing.read_candidates(sizing.CANDIDATES)[0]
+    paths, stages = sizing.prepare_cells(candidate, tmp_path / "run")
+    return candidate, paths, stages
+
+
+def test_extraction_draws_each_cell_with_its_widths(tmp_path, monkeypatch):
+    tools = fake_tools(tmp_path, monkeypatch, WRITE_NETLISTS)
+    candidate, paths, stages = extracted_candidate(tmp_path)
+    netlists = sizing.extract_cells(candidate, paths, stages, tmp_path / "run")
+    assert netlists["gbhv__clkbuf_16"] == tmp_path / "run" / "extracted" / "gbhv__clkbuf_16.spice"
+    calls = (tools / "chain_calls").read_text().splitlines()
+    assert calls[0].endswith("gbhv__clkbuf_8 X 2:750:1500 8:750:1500")
+    assert calls[1].endswith("gbhv__clkbuf_16 X 4:750:1500 16:750:1500")
+
+
+def test_failed_extraction_fails(tmp_path, monkeypatch):
+    fake_tools(tmp_path, monkeypatch, "echo 'FAIL  gbhv__clkbuf_8: no match'\nexit 1\n")
+    candidate, paths, stages = extracted_candidate(tmp_path)
+    with pytest.raises(SizingError, match="first_sizing extraction: extract exited with 1"):
+        sizing.extract_cells(candidate, paths, stages, tmp_path / "run")
+
+
+def test_extraction_without_netlists_fails(tmp_path, monkeypatch):
+    fake_tools(tmp_path, monkeypatch, "exit 0\n")
+    candidate, paths, stages = extracted_candidate(tmp_path)
+    with pytest.raises(SizingError, match="signoff extract wrote no"):
+        sizing.extract_cells(candidate, paths, stages, tmp_path / "run")
+
+
+def test_extraction_without_generator_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "GENERATOR", tmp_path / "nokit" / "gridbuffer")
+    candidate, paths, stages = extracted_candidate(tmp_path)
+    with pytest.raises(SizingError, match="run make generator"):
+        sizing.extract_cells(candidate, paths, stages, tmp_path / "run")
+
+
+def test_committed_sizing_without_make_extract_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "EXTRACTED", tmp_path / "nokit")
+    chosen = next(c for c in sizing.read_candidates(sizing.CANDIDATES) if c.from_cells)
+    with pytest.raises(SizingError, match="run make extract"):
+        sizing.extract_cells(chosen, {}, {}, tmp_path / "run")
+
+
+def test_extracted_run_uses_the_extracted_netlists(tmp_path, monkeypatch):
+    standin.install(sizing, tmp_path, monkeypatch,
+                    "grep '^.include' deck.spice\necho 'Error: stand-in stops here'\n")
+    fake_tools(tmp_path, monkeypatch, WRITE_NETLISTS)
+    arguments = ["--extracted", "--only", "first_sizing", "--corners", "tt_025C_3v30",
+                 "--jobs", "1", "--build", str(tmp_path / "build")]
+    assert sizing.main(arguments) == 1
+    run = tmp_path / "build" / "extracted" / "first_sizing"
+    log = (run / "tt_025C_3v30" / "ngspice.log").read_text()
+    assert f".include {run / 'extracted' / 'gbhv__clkbuf_8.spice'}" in log
+    assert f".include {run / 'extracted' / 'gbhv__clkbuf_16.spice'}" in log

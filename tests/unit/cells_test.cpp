@@ -112,6 +112,20 @@ TEST(Inverter, EachStageRecordsItsDevices) {
     EXPECT_EQ(polygons(*buffer->find(L::diff)).size(), 4u);
 }
 
+TEST(Inverter, StageTextIsRead) {
+    const cells::Stage stage = cells::parseStage("8:750:1325");
+    EXPECT_EQ(stage.fingers, 8);
+    EXPECT_EQ(stage.nWidth, 750);
+    EXPECT_EQ(stage.pWidth, 1325);
+}
+
+TEST(Inverter, GarbledStageTextIsRefused) {
+    for (const char* text : {"", "8", "8:750", "8:750:1325:1", "8:750:1325x", "8-750-1325",
+                             "0:750:1325", "8:0:1325", "8:750:-5", "8:752:1325", "8:750:1327",
+                             "a:750:1325"})
+        EXPECT_THROW(cells::parseStage(text), std::invalid_argument) << text;
+}
+
 TEST(Inverter, ChainRefusesDevicesOutsideTheirZones) {
     EXPECT_THROW(cells::inverterChain("gbhv__test", {}, "Y"), std::invalid_argument);
     EXPECT_NO_THROW(cells::inverterChain("gbhv__test", {{1, 750, 1500}}, "Y"));
@@ -129,10 +143,11 @@ Rect accessAt(const std::string& layer, Coord x, Coord y) {
 }
 
 TEST(Inverter, OutputPinCoversTwoAccessPoints) {
-    for (const std::string name : {"gbhv__inv_1", "gbhv__inv_4", "gbhv__clkbuf_8"}) {
+    for (const std::string name :
+         {"gbhv__inv_1", "gbhv__inv_4", "gbhv__clkbuf_8", "gbhv__clkbuf_16"}) {
         SCOPED_TRACE(name);
         auto cell = cells::build(name);
-        const Port* output = cell->findPort(name == "gbhv__clkbuf_8" ? "X" : "Y");
+        const Port* output = cell->findPort(name.rfind("gbhv__clkbuf", 0) == 0 ? "X" : "Y");
         ASSERT_NE(output, nullptr);
         int points = 0;
         for (int column = 0; column * cells::row::site < right(cell->boundary); ++column)
@@ -150,7 +165,8 @@ TEST(Inverter, OutputPinCoversTwoAccessPoints) {
 }
 
 TEST(RowTemplate, HvntmEnclosesEveryNDiffusion) {
-    for (const char* name : {"gbhv__inv_1", "gbhv__inv_4", "gbhv__clkbuf_8", "gbhv__fill_1"}) {
+    for (const char* name :
+         {"gbhv__inv_1", "gbhv__inv_4", "gbhv__clkbuf_8", "gbhv__clkbuf_16", "gbhv__fill_1"}) {
         SCOPED_TRACE(name);
         auto cell = cells::build(name);
         const Region nDiff = meet(layerOf(cell->layers, L::diff), layerOf(cell->layers, L::nsdm));

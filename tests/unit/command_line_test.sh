@@ -37,6 +37,29 @@ else
     || fail "unwritable folder message: $(cat "$work/err")"
 fi
 
+# chain of any sizing
+if "$generator" chain "$work/chain" gbhv__clkbuf_8 X 4:420:1495 8:425:1150 > "$work/out" 2> "$work/err"; then
+  missing=""
+  for file in gds/gbhv__clkbuf_8.gds mag/gbhv__clkbuf_8.mag manifest/gbhv__clkbuf_8.json \
+      lef/gbhv__clkbuf_8.lef; do
+    [ -s "$work/chain/$file" ] || missing="$missing $file"
+  done
+  [ -z "$missing" ] && pass "chain writes its views" || fail "chain did not write:$missing"
+  grep -q '"w_um": 1.495' "$work/chain/manifest/gbhv__clkbuf_8.json" \
+    && pass "chain takes its widths" || fail "chain widths not in the manifest"
+else
+  fail "chain runs: $(cat "$work/err")"
+fi
+
+# chain stage off the grid
+if "$generator" chain "$work/offgrid" gbhv__clkbuf_8 X 4:420:1502 > "$work/out" 2> "$work/err"; then
+  fail "stage off the grid accepted"
+else
+  grep -q "off the 5 nm grid" "$work/err" && pass "stage off the grid refused" \
+    || fail "off-grid message: $(cat "$work/err")"
+  [ ! -e "$work/offgrid" ] && pass "nothing written for a bad stage" || fail "wrote for a bad stage"
+fi
+
 # no arguments
 if "$generator" > "$work/out" 2> "$work/err"; then
   fail "no arguments accepted"

@@ -9,8 +9,8 @@ import tempfile
 import klayout.db as db
 
 DBU = 0.001
-CELLS = ["gbhv__inv_1", "gbhv__inv_4", "gbhv__clkbuf_8", "gbhv__tap_2", "gbhv__fill_1",
-         "gbhv__abut_array"]
+CELLS = ["gbhv__inv_1", "gbhv__inv_4", "gbhv__clkbuf_8", "gbhv__clkbuf_16", "gbhv__tap_2",
+         "gbhv__fill_1", "gbhv__abut_array"]
 SCHEMATICS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "cells")
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
           "boundary": (235, 4)}
@@ -91,7 +91,8 @@ def main():
           f"gbhv__inv_1: boundary 1.44 x 4.07 um, read {outline.width() * DBU} x {outline.height() * DBU}")
 
     # every gate of a cell is a finger of its schematic, counted by m
-    for name in ["gbhv__inv_1", "gbhv__inv_4", "gbhv__clkbuf_8", "gbhv__abut_array"]:
+    for name in ["gbhv__inv_1", "gbhv__inv_4", "gbhv__clkbuf_8", "gbhv__clkbuf_16",
+                 "gbhv__abut_array"]:
         layout = layouts[name]
         cell = layout.cell(name)
         gates = region(layout, cell, "poly") & region(layout, cell, "diff")
@@ -106,7 +107,7 @@ def main():
     box = boundaries.bbox()
     check(boundaries.count() == 1 and boundaries.area() == box.width() * box.height(),
           f"gbhv__abut_array: cell boundaries tile a {box.width() * DBU:.2f} x {box.height() * DBU:.2f} um rectangle")
-    check(region(layout, cell, "tap").count() == 28, "gbhv__abut_array: 14 taps of two diffusions")
+    check(region(layout, cell, "tap").count() == 50, "gbhv__abut_array: 25 taps of two diffusions")
 
     if failures:
         print(f"{len(failures)} read-back checks failed")

@@ -50,7 +50,7 @@ Four settings of the platform and the block work around the flow's behaviour wit
 The block fanout
 ----------------
 
-``fanout`` is a structural netlist of a clock fan-out tree. The input ``clk`` drives one ``gbhv__clkbuf_8``, which drives four more, one for each side of the die. Each of those drives four ``gbhv__inv_4``, and each ``gbhv__inv_4`` drives one ``gbhv__inv_1`` and one output, so ``clk_out[15:0]`` are in phase with ``clk``. The pins are fixed by ``io.tcl``: ``clk`` at the middle of the left side, and four outputs spread along each side, so that each branch net spans the die. The constraints give a 10 ns clock on ``clk``.
+``fanout`` is a structural netlist of a clock fan-out tree. The input ``clk`` drives one ``gbhv__clkbuf_16``, which drives four ``gbhv__clkbuf_8``, one for each side of the die. Each of those drives four ``gbhv__inv_4``, and each ``gbhv__inv_4`` drives one ``gbhv__inv_1`` and one output, so ``clk_out[15:0]`` are in phase with ``clk``. The pins are fixed by ``io.tcl``: ``clk`` at the middle of the left side, and four outputs spread along each side, so that each branch net spans the die. The constraints give a 10 ns clock on ``clk``.
 
 .. image:: fanout.png
    :width: 100%
@@ -75,29 +75,29 @@ The table gives the figures of the run named below it. The instance count is sig
    * - Figure
      - Value
    * - instances, all
-     - 2701
-   * - gbhv__clkbuf_8, gbhv__inv_4, gbhv__inv_1
-     - 5, 16, 16
+     - 2681
+   * - gbhv__clkbuf_16, gbhv__clkbuf_8, gbhv__inv_4, gbhv__inv_1
+     - 1, 4, 16, 16
    * - gbhv__tap_2
      - 90
    * - gbhv__fill_1
-     - 2574
+     - 2554
    * - die (um)
      - 86.40 x 85.47 (7384.6 um2)
    * - core (um)
      - 76.80 x 77.33, 19 rows of 160 sites (5938.9 um2)
    * - cell area without fill
-     - 910.4 um2 (15.3% of the core)
+     - 949.5 um2 (16.0% of the core)
    * - wire length after detailed routing
-     - 550 um (met1 151, met2 255, met3 142), 145 vias
+     - 494 um (met1 94, met2 245, met3 154), 133 vias
    * - router violations
      - 0
 
-These figures come from the fresh-clone CI run of commit 13bfe0d on two cores (``taskset -c 0,1``), in which ``make block`` took 37 s. The flow is seeded (``OR_SEED = 1``), and an eight-core run of the same commit wrote the same final DEF.
+These figures come from a run of ``make block`` on eight cores with the cells of commit 1c29c54. The flow is seeded (``OR_SEED = 1``), and at commit 13bfe0d a two-core and an eight-core run wrote the same final DEF.
 
 The instance check
 ------------------
 
 ``blocks/check_block.py`` reads the routed DEF and fails on any instance of the netlist that is removed, added or resized; taps and fill that the flow adds are allowed. It also holds the tap policy of the row template: every row has taps, the first within 14 um of the row start, the last within 14 um of the row end, and at most 28 um between the left edges of neighbouring taps. The flow's default of ``tapcell -distance 14`` alone put taps 28 um apart with the stagger, but left the first tap of every other row 27.84 um from the row start, so the platform also places a tap at each row end.
 
-The planted fault ``block_without_dont_touch`` (``tests/faults/block_without_dont_touch.patch``) runs the flow with timing-driven placement and no dont-touch. The flow then removed two of the five ``gbhv__clkbuf_8``, and ``make blockcheck`` must report them as removed. Signoff's routed check alone does not catch this fault, because the block still uses every cell.
+The planted fault ``block_without_dont_touch`` (``tests/faults/block_without_dont_touch.patch``) runs the flow with timing-driven placement and no dont-touch. In the fault run of signoff at commit 1c29c54, the flow removed the ``gbhv__clkbuf_16``, the four ``gbhv__clkbuf_8`` and the 16 ``gbhv__inv_4``, put 16 ``gbhv__inv_4`` back under new names and let CTS add three ``gbhv__clkbuf_8``, and ``make blockcheck`` reported 40 problems. The fault is judged by ``make blockcheck`` alone. At commit 13bfe0d, with a ``gbhv__clkbuf_8`` as the root, the flow removed only two buffers, and signoff's routed check did not catch the fault, because the block still used every cell.

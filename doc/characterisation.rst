@@ -80,19 +80,22 @@ Every table is 7 slews by 7 loads. The slews are the same for every cell, and ea
    * - ``gbhv__clkbuf_8``
      - 0.004, 0.012, 0.032, 0.08, 0.18, 0.4, 0.8
      - 0.8
+   * - ``gbhv__clkbuf_16``
+     - 0.008, 0.024, 0.064, 0.16, 0.36, 0.8, 1.6
+     - 1.6
 
-At its largest load each cell gives an output transition of about 3 ns at ss (2.2 ns for ``gbhv__clkbuf_8``), the top of the slew index, so a net that stays within ``max_capacitance`` never drives a table past its range. The points are closer together at the low end, where delay bends against slew and load.
+At its largest load each cell gives an output transition of about 3 ns at ss (2.3 ns for ``gbhv__clkbuf_8`` and 2.1 ns for ``gbhv__clkbuf_16``), the top of the slew index, so a net that stays within ``max_capacitance`` never drives a table past its range. The points are closer together at the low end, where delay bends against slew and load.
 
 The first grid (slews 0.02, 0.05, 0.1, 0.2, 0.5, 1.2 and 3.0 ns, loads 0.001, 0.004, 0.01, 0.02, 0.04, 0.09 and 0.2 pF for ``gbhv__inv_1``) left a wide step between 1.2 and 3.0 ns. The grid above was chosen by simulating each cell again at the geometric midpoints between grid points and comparing the tables' linear interpolation with that run. You can repeat the comparison with these commands, which simulate the midpoints in ``char/midpoints.toml`` and compare each table with them:
 
 .. code-block:: sh
 
    $PYTHON_EXE char/characterise.py --cells-file char/midpoints.toml --out build/midpoints \
-       gbhv__inv_1 gbhv__inv_4 gbhv__clkbuf_8
+       gbhv__inv_1 gbhv__inv_4 gbhv__clkbuf_8 gbhv__clkbuf_16
    $PYTHON_EXE char/interpolation.py --between build/midpoints --corner tt_025C_3v30 \
-       --corner ss_100C_3v00 --corner ff_n40C_3v60 gbhv__inv_1 gbhv__inv_4 gbhv__clkbuf_8
+       --corner ss_100C_3v00 --corner ff_n40C_3v60 gbhv__inv_1 gbhv__inv_4 gbhv__clkbuf_8 gbhv__clkbuf_16
 
-The largest error between grid points, over the four delay and transition tables and the three corners, is below. The chosen grid's figures come from the rc netlists at commit 123c799:
+The largest error between grid points, over the four delay and transition tables and the three corners, is below. The chosen grid's figures come from the rc netlists at commit 123c799, and those of ``gbhv__clkbuf_16``, which had no first grid, from its trimmed layout at commit 1c29c54. The figures of ``gbhv__clkbuf_8`` are from its sizing before the trim.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +113,9 @@ The largest error between grid points, over the four delay and transition tables
    * - ``gbhv__clkbuf_8``
      - -13.7 ps (2.7%), falling delay at ss, 1.9 ns, 0.025 pF
      - -7.4 ps (1.0%), rising delay at ss, 2.3 ns, 0.051 pF
+   * - ``gbhv__clkbuf_16``
+     - not run
+     - -7.2 ps (1.4%), rising delay at ss, 2.3 ns, 0.101 pF
 
 In the chosen grid, relative errors above 3% occur in two places, both where the figure is small. At the two fastest midpoint slews (0.035 and 0.11 ns) and light loads, delays and transitions are off by up to 6.7%, which is at most 5.5 ps. At slow slews and the lightest loads the falling delay of the inverters crosses zero, so its relative error is large, but it is at most 3.4 ps. The first grid's figures come from the same two commands on the C-only netlists, with its own settings file and midpoints, which are not kept.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13), and row 29 from the cells' wiring resistance (issue 14). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
+This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13), row 29 from the cells' wiring resistance (issue 14), and rows 30 and 31 from the clock buffers' extracted path and its mismatch (issue 15). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - ORFS with default settings runs remove_buffers in timing-driven placement, and its repair steps delete buffer instances and resize inverters. The routed block then no longer uses all the row cells.
      - high
      - The block sets GPL_TIMING_DRIVEN to 0 and applies set_dont_touch to every instance in PRE_FLOORPLAN_TCL.
-     - ``make blockcheck`` (``blocks/check_block.py``), which compares the routed instance list with the netlist, and signoff's routed check. The fault block_without_dont_touch (``make blockcheck`` says removed) runs the flow with timing-driven placement and no dont-touch; the flow then removed two of the five gbhv__clkbuf_8. See doc/block.rst.
+     - ``make blockcheck`` (``blocks/check_block.py``), which compares the routed instance list with the netlist, and signoff's routed check. The fault block_without_dont_touch (``make blockcheck`` says removed) runs the flow with timing-driven placement and no dont-touch; the flow then removed every buffer and every inv_4 of the netlist (two of five buffers when the root was a clkbuf_8). See doc/block.rst.
    * - 4
      - A buffer path balanced for equal rise and fall at tt shows about +20 ps of duty-cycle distortion at sf and -20 ps at fs in a lumped probe, because the first inverter's switching point moves by about 127 mV between the skewed corners. The first sizing (pFET twice the nFET) gives over 50 ps at tt. Either way the 15 ps limit fails.
      - medium
@@ -81,7 +81,7 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - A schematic probe of the root, branch and final path with the first sizing (first stages as inv_2 and inv_4, P/N ratio 2 in every stage) gave 54 ps of distortion at tt, 65 at ss, 41 at ff, 73 at sf and 35 at fs. 0.1 of P/N ratio in a first stage moved the typical figure by about 12 ps, so layout parasitics alone can undo a schematic optimum.
      - high
      - Every finger width is a parameter of the generator on the 5 nm grid. The ratios are chosen on schematics now and trimmed on the extracted path after the first layout of clkbuf_16.
-     - doc/sizing.rst, which ran the first sizing again (55.5, 67.0, 41.0, 76.6 and 34.2 ps with the kit's ngspice settings) and shows how steep the optimum is: 0.05 um more on the output nFET of clkbuf_8 moves the typical figure by -30 ps. Not built yet: the trim on the extracted path.
+     - doc/sizing.rst, which ran the first sizing again (55.5, 67.0, 41.0, 76.6 and 34.2 ps with the kit's ngspice settings) and shows how steep the optimum is: 0.05 um more on the output nFET of clkbuf_8 moves the typical figure by -30 ps. The trim on the extracted path is row 30.
    * - 15
      - The split-transistor fault splits the nFET of inv_1 along its length, not its width. Magic extracts an nfet_01v8 and an nfet_g5v0d10v5, each 0.75 by 0.25 um, one with both ends on Y and one with both on VGND. ``signoff extract`` writes no netlist for a cell that fails LVS, so the extracted-netlist check never sees the planted fault's netlist.
      - low
@@ -157,6 +157,16 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - medium
      - Every cell with devices is extracted, characterised and signed off with ``parasitics = "rc"``. The source straps run to the rails in li1 as wide as the drains allow, a stage with several fingers has a licon on every gate finger under an li1 bar, and its drains are joined in met1, so the output pin of inv_4 and clkbuf_8 is on met1. The rc delay at the middle point at tt is now within 3.92%, 4.59% and 4.99% of the C-only delay (inv_1, inv_4, clkbuf_8), against the project's target of 5%. No cell grew.
      - signoff's pex and arcs checks on the rc netlists, and the routed check of fanout with the met1 pins. The 5% target is measured by ``make wiring``, which CI does not run. Its figures, the three attempts and the hand check of the gate resistance are in doc/characterisation.rst.
+   * - 30
+     - The sizing path with the extracted gbhv__clkbuf_8 in place of its schematic (clkbuf_16 still a schematic) gave -11.8 ps of distortion at tt, -17.8 at ss, -2.0 at ff, -13.2 at sf and -10.3 at fs, against at most 4.2 ps on schematics, so ss was past the 15 ps row. With both buffers drawn and extracted rc, the schematic optimum gave -12.3, -16.2, -3.1, -15.8 and -8.8 ps, and the mean insertion delay at ss grew from 958 to 1229 ps for the rising edge.
+     - high
+     - Both clock buffers were trimmed on the rc-extracted path in three recorded attempts. The third (clkbuf_8 output pFET 1.175 um, clkbuf_16 first stage 0.635/1.18 um and output stage 0.45/1.2 um) gives -2.1, -3.7, 4.2, -3.2 and -1.0 ps, within the project's 8 ps target at every corner.
+     - ``benches/sizing/sizing.py --extracted``, whose tables are in doc/sizing.rst with every attempt and the command that made it. CI does not run the path. The macro's dcd rows will judge the distortion with the wires once its benches are written.
+   * - 31
+     - The architecture's probe put mismatch at a distortion sigma of about 2 ps and a skew sigma of about 1 ps over 30 samples at tt. On the trimmed path with both buffers extracted rc, 30 samples gave a distortion sigma of 4.48 ps with its mean 3.0 ps below the nominal figure (worst sample -11.14 ps), and an output skew of 4.18 ps on average with five samples past the project's stretch target of 5 ps (worst 6.53 ps), with no wires in the path.
+     - medium
+     - None in the cells. Every sample is inside the specification's mismatch rows (25 ps and 30 ps). The stretch target of 5 ps of skew is likely to be missed by the macro, whose wires add to the skew.
+     - ``benches/sizing/mismatch.py``, with fixed seeds, whose table is in doc/sizing.rst. The macro's mismatch rows will judge the figures with the wires once its benches are written.
 
 The split-transistor fault is a fault of the specification rather than a review case. The patch tests/faults/split_hv_transistor.patch moves the thick-oxide edge across the nFET gate of gbhv__inv_1, so part of the device extracts as a thin-oxide transistor, and lvs must fail on it.
 

@@ -118,7 +118,7 @@ Tap cell
 Proof
 -----
 
-All of the template is proven by ``signoff run signoff/gbhv.toml``. The drc check runs the kit's KLayout deck and Magic's full rules on each cell placed between taps, and on the abutment array. The abutment check places every pair of row cells in every flip, in rows that share either rail. Where a case needs more than a pair, the array ``gbhv__abut_array`` (seven rows of 14.88 um, with 40 inv_1, 3 inv_4, one clkbuf_8, 14 taps and 23 fills) holds it.
+All of the template is proven by ``signoff run signoff/gbhv.toml``. The drc check runs the kit's KLayout deck and Magic's full rules on each cell placed between taps, and on the abutment array. The abutment check places every pair of row cells in every flip, in rows that share either rail. Where a case needs more than a pair, the array ``gbhv__abut_array`` (nine rows of 23.04 um, with 54 inv_1, 10 inv_4, one clkbuf_8, two clkbuf_16, 25 taps and 34 fills) holds it. The first seven rows hold the cases of the first cells, and each ends in an inv_4, a tap, a fill and two inv_1 that bring it to the length of the clkbuf_16 rows.
 
 .. list-table::
    :header-rows: 1
@@ -148,8 +148,12 @@ All of the template is proven by ``signoff run signoff/gbhv.toml``. The drc chec
      - rows 2 and 3 (VPWR), rows 3 and 4 (VGND)
    * - inv_4 beside inv_4 mirrored, and beside a tap, a fill and inv_1
      - row 5 (flipped)
-   * - clkbuf_8 at a row end and beside a tap, below inv_4 across VGND
+   * - clkbuf_8 at a row end and beside a tap, above inv_4 across VGND
      - rows 5 and 6
+   * - clkbuf_16 between two taps, above clkbuf_8 and inv_4 across VPWR
+     - rows 6 and 7
+   * - clkbuf_16 mirrored, above clkbuf_16 across VGND
+     - rows 7 and 8
 
 Four faults in ``tests/faults`` undo one template decision each, and the same run must fail on each of them.
 

@@ -62,8 +62,9 @@ Cload13 out13 VGND 100f
 Cload14 out14 VGND 100f
 Cload15 out15 VGND 100f
 
-* start from the operating point and measure the second period, with the sparse solver
-* that handles the resistor networks of extracted cells fastest
+* start from the operating point and measure the second period
+* KLU takes half the time of the default solver on extracted cells at this step, with the
+* same crossings, though its operating point falls back to source stepping
 .option klu
 .tran 5p 17.5n
 

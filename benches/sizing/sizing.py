@@ -188,6 +188,13 @@ def check_layout(name, stages):
                 raise SizingError(f"{name}: width {width:g} is off the {GRID * 1000:g} nm grid")
 
 
+def check_tools():
+    if shutil.which("ngspice") is None:
+        raise SizingError("ngspice is not on PATH")
+    if not os.environ.get("PDK_ROOT") or not (Path(os.environ["PDK_ROOT"]) / LIBRARY).is_file():
+        raise SizingError(f"PDK_ROOT must point to a kit with {LIBRARY}")
+
+
 def render(template, corner, **values):
     try:
         return fill(template, corner, **values)
@@ -823,10 +830,7 @@ def main(argv=None):
             raise SizingError("--iterations must be at least 1")
         if not args.move_limit >= GRID:
             raise SizingError(f"--move-limit must be at least the {GRID * 1000:g} nm grid")
-        if shutil.which("ngspice") is None:
-            raise SizingError("ngspice is not on PATH")
-        if not os.environ.get("PDK_ROOT") or not (Path(os.environ["PDK_ROOT"]) / LIBRARY).is_file():
-            raise SizingError(f"PDK_ROOT must point to a kit with {LIBRARY}")
+        check_tools()
         all_corners = corners = read_corners()
         if args.corners:
             unknown = set(args.corners) - {c.name for c in corners}

@@ -8,11 +8,12 @@ gridbuffer is a thick-oxide standard-cell library for SKY130 (library prefix `gb
 |---|---|---|---|
 | gbhv__inv_1 | Y = !A | 1.44 x 4.07 | nFET 0.75/0.5, pFET 1.5/0.5 |
 | gbhv__inv_4 | Y = !A | 3.84 x 4.07 | nFET 4 x 0.75/0.5, pFET 4 x 1.5/0.5 |
-| gbhv__clkbuf_8 | X = A | 10.56 x 4.07 | first stage nFET 4 x 0.42/0.5, pFET 4 x 1.5/0.5; output stage nFET 8 x 0.42/0.5, pFET 8 x 1.15/0.5 |
+| gbhv__clkbuf_8 | X = A | 10.56 x 4.07 | first stage nFET 4 x 0.42/0.5, pFET 4 x 1.5/0.5; output stage nFET 8 x 0.42/0.5, pFET 8 x 1.175/0.5 |
+| gbhv__clkbuf_16 | X = A | 20.16 x 4.07 | first stage nFET 8 x 0.635/0.5, pFET 8 x 1.18/0.5; output stage nFET 16 x 0.45/0.5, pFET 16 x 1.2/0.5 |
 | gbhv__tap_2 | N-tap to VPWR, P-tap to VGND | 0.96 x 4.07 | no devices |
 | gbhv__fill_1 | wells, implants and rails | 0.48 x 4.07 | no devices |
 
-Every row cell sits on the site `gbhv` (0.48 x 4.07 um, in `lef/gbhv_site.lef`). The cells are tapless: place `gbhv__tap_2` in every row so that no cell is more than 15 um from a tap. Port order is the same in the LEF, the schematic in `cells/`, the GDS labels and the .mag ports (`A Y VGND VNB VPB VPWR` for an inverter, `A X VGND VNB VPB VPWR` for the buffer). A device with several fingers shares its diffusion between fingers, and its schematic gives it as one device with `m` equal to the finger count. The input pin A is on li1. The output of a cell whose last stage has several fingers (gbhv__inv_4, gbhv__clkbuf_8) is on met1, and that of gbhv__inv_1 on li1. The clock buffer's sizing comes from the five-corner study in `doc/sizing.rst`. The row template, with the rule behind each number, is in `doc/row_template.rst`.
+Every row cell sits on the site `gbhv` (0.48 x 4.07 um, in `lef/gbhv_site.lef`). The cells are tapless: place `gbhv__tap_2` in every row so that no cell is more than 15 um from a tap. Port order is the same in the LEF, the schematic in `cells/`, the GDS labels and the .mag ports (`A Y VGND VNB VPB VPWR` for an inverter, `A X VGND VNB VPB VPWR` for a buffer). A device with several fingers shares its diffusion between fingers, and its schematic gives it as one device with `m` equal to the finger count. The input pin A is on li1. The output of a cell whose last stage has several fingers (gbhv__inv_4, gbhv__clkbuf_8, gbhv__clkbuf_16) is on met1, and that of gbhv__inv_1 on li1. The clock buffers' sizing comes from the five-corner study in `doc/sizing.rst`, trimmed on their extracted path. The row template, with the rule behind each number, is in `doc/row_template.rst`.
 
 ## Building
 
@@ -70,7 +71,7 @@ The files `signoff/gbhv.limits.toml` and `signoff/clkfan.limits.toml` are the lo
 | src/ | the generator: geometry, SKY130 layers, rules and Magic types, cell builders, GDS, .mag, LEF and manifest writers |
 | cells/ | hand-written schematics |
 | char/ | the extracted-netlist check, the characteriser, the Liberty and Verilog writers, and the wiring study |
-| benches/sizing/ | the five-corner distortion study of the clock buffers |
+| benches/sizing/ | the five-corner distortion study of the clock buffers, on schematics and extracted layouts, and their mismatch runs |
 | platform/ | the OpenROAD-flow-scripts platform gbhv and the script that assembles it |
 | blocks/ | the routed block fanout (netlist and pin places from `write_sources.py`, constraints, flow settings) and the instance and tap check |
 | scripts/ | package installation and the block picture |

@@ -4,13 +4,18 @@
 SKEWED = (("tt", 261e-6, 236e-6), ("sf", 281e-6, 217e-6), ("fs", 243e-6, 255e-6))
 
 
+def tool(folder, name, script):
+    """Writes an executable shell script named name into folder and returns its path."""
+    folder.mkdir(exist_ok=True)
+    path = folder / name
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+    return path
+
+
 def install(sizing, tmp_path, monkeypatch, script):
     """Puts an ngspice that runs script, and an empty kit library, in front of the runner."""
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "ngspice"
-    fake.write_text("#!/bin/sh\n" + script)
-    fake.chmod(0o755)
+    tools = tool(tmp_path / "bin", "ngspice", script).parent
     monkeypatch.setenv("PATH", f"{tools}:{sizing.os.environ['PATH']}")
 
     kit = tmp_path / "kit"

@@ -302,8 +302,64 @@ def test_fit_run_writes_its_iterations(tmp_path, monkeypatch):
     (["--fit", "ratio_2_4", "--iterations", "0"], "at least 1"),
     (["--fit", "ratio_2_4", "--move-limit", "0.004"], "at least the 5 nm grid"),
     (["--fit", "ratio_2_4", "--move-limit", "nan"], "at least the 5 nm grid"),
+    (["--only", "ratio_2_4", "--shift"], "--shift needs --fit"),
+    (["--fit", "ratio_2_4", "--shift", "--extracted"], "--shift needs --fit"),
+    (["--extracted", "--currents"], "cannot be combined with --currents"),
 ])
 def test_bad_fit_arguments_fail(tmp_path, monkeypatch, capsys, arguments, message):
     fake_fit_run(tmp_path, monkeypatch, "nokit")
     assert sizing.main(arguments + ["--build", str(tmp_path / "build")]) == 1
     assert message in capsys.readouterr().err
+
+
+# the extracted-minus-schematic shift
+
+def fake_shift_run(tmp_path, monkeypatch):
+    """Stand-ins in which an extracted deck gives -6 ps of DCD and a schematic one +2 ps."""
+    (tmp_path / "schematic.out").write_text(tree_output(2.0))
+    (tmp_path / "extracted.out").write_text(tree_output(-6.0))
+    standin.install(sizing, tmp_path, monkeypatch,
+                    f"if grep -q '^.include .*/extracted/' deck.spice; then\n"
+                    f"    cat '{tmp_path / 'extracted.out'}'\n"
+                    f"else\n    cat '{tmp_path / 'schematic.out'}'\nfi\n")
+    tools = tmp_path / "tools"
+    generator = standin.tool(tools, "gridbuffer", "exit 0\n")
+    monkeypatch.setattr(sizing, "GENERATOR", generator)
+    standin.tool(tools, "signoff",
+                 'while [ "$1" != "--to" ]; do shift; done\n'
+                 'mkdir -p "$2" && touch "$2/gbhv__clkbuf_8.spice" "$2/gbhv__clkbuf_16.spice"\n')
+    monkeypatch.setenv("PATH", f"{tools}:{sizing.os.environ['PATH']}")
+
+
+def test_shift_is_extracted_minus_schematic(tmp_path, monkeypatch):
+    fake_shift_run(tmp_path, monkeypatch)
+    start = next(c for c in sizing.read_candidates(sizing.CANDIDATES) if c.name == "ratio_2_4")
+    paths, stages = sizing.prepare_cells(start, tmp_path / "start")
+    corners = sizing.read_corners()[:2]
+    shift = sizing.measure_shift(start, paths, stages, corners, tmp_path / "shift", 1)
+    assert shift == pytest.approx({c.name: -8.0 for c in corners})
+
+
+def test_shifted_search_adds_the_shift(tmp_path, monkeypatch):
+    fake_shift_run(tmp_path, monkeypatch)
+    arguments = ["--fit", "ratio_2_4", "--shift", "--iterations", "1", "--jobs", "2",
+                 "--corners", "tt_025C_3v30", "ss_100C_3v00", "--build", str(tmp_path / "build")]
+    assert sizing.main(arguments) == 0
+    result = json.loads((tmp_path / "build" / "fit" / "ratio_2_4_shifted" / "iterations.json")
+                        .read_text())
+    assert result["shift"] == pytest.approx({"tt_025C_3v30": -8.0, "ss_100C_3v00": -8.0})
+    # every schematic run gave +2 ps, so the search saw the extracted figure
+    assert result["iterations"][0]["dcd"]["tt_025C_3v30"] == pytest.approx(-6.0)
+
+
+def test_extracted_search_runs_extracted_decks(tmp_path, monkeypatch):
+    fake_shift_run(tmp_path, monkeypatch)
+    arguments = ["--fit", "ratio_2_4", "--extracted", "--iterations", "1", "--jobs", "2",
+                 "--corners", "tt_025C_3v30", "--build", str(tmp_path / "build")]
+    assert sizing.main(arguments) == 0
+    folder = tmp_path / "build" / "extracted" / "fit" / "ratio_2_4"
+    result = json.loads((folder / "iterations.json").read_text())
+    assert result["iterations"][0]["dcd"]["tt_025C_3v30"] == pytest.approx(-6.0)
+    decks = list(folder.glob("*/tt_025C_3v30/deck.spice"))
+    assert len(decks) == 9
+    assert all("/extracted/gbhv__clkbuf_16.spice" in deck.read_text() for deck in decks)

@@ -356,14 +356,9 @@ def test_relative_build_folder_reaches_the_schematics(tmp_path, monkeypatch):
 def fake_tools(tmp_path, monkeypatch, extract_script):
     """A stand-in generator, and a stand-in signoff that runs extract_script."""
     tools = tmp_path / "tools"
-    tools.mkdir()
-    generator = tools / "gridbuffer"
-    generator.write_text('#!/bin/sh\necho "$@" >> "$(dirname "$0")/chain_calls"\n')
-    generator.chmod(0o755)
+    generator = standin.tool(tools, "gridbuffer", 'echo "$@" >> "$(dirname "$0")/chain_calls"\n')
     monkeypatch.setattr(sizing, "GENERATOR", generator)
-    signoff = tools / "signoff"
-    signoff.write_text("#!/bin/sh\n" + extract_script)
-    signoff.chmod(0o755)
+    standin.tool(tools, "signoff", extract_script)
     monkeypatch.setenv("PATH", f"{tools}:{sizing.os.environ['PATH']}")
     return tools
 

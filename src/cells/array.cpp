@@ -25,6 +25,7 @@ const std::vector<std::string> kRows = {
     "TbTff",                   // clkbuf_16 between taps, above clkbuf_8 and inv_4 across VPWR
     "fTeTf",                   // clkbuf_16 mirrored, above clkbuf_16 across VGND
 };
+
 struct Part {
     char base;
     bool mirrored;

@@ -57,10 +57,11 @@ Stage parseStage(const std::string& text) {
         throw std::invalid_argument("stage " + text + " is not FINGERS:NWIDTH:PWIDTH");
     if (stage.fingers < 1 || nWidth <= 0 || pWidth <= 0)
         throw std::invalid_argument("stage " + text + " needs a finger and positive widths");
-    if (nWidth % 5 != 0 || pWidth % 5 != 0)
-        throw std::invalid_argument("stage " + text + " has a width off the 5 nm grid");
     stage.nWidth = Coord(nWidth);
     stage.pWidth = Coord(pWidth);
+    if (!onGrid(stage.nWidth) || !onGrid(stage.pWidth))
+        throw std::invalid_argument("stage " + text + " has a width off the " +
+                                    std::to_string(kGrid) + " nm grid");
     return stage;
 }
 

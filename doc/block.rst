@@ -93,7 +93,7 @@ The table gives the figures of the run named below it. The instance count is sig
    * - router violations
      - 0
 
-These figures come from a run of ``make block`` on eight cores with the cells of commit 1c29c54. The flow is seeded (``OR_SEED = 1``), and at commit 13bfe0d a two-core and an eight-core run wrote the same final DEF.
+These figures come from a run of ``make block`` on eight cores with the cells of commit 1c29c54. The flow is seeded (``OR_SEED = 1``), and the fresh-clone CI run of commit ed59a80 on two cores, in which ``make block`` took 67 s, wrote the same final DEF.
 
 The instance check
 ------------------

@@ -291,7 +291,7 @@ The run fails, naming the cell, the corner and the point, when ngspice exits wit
 Run time
 --------
 
-``make char`` prints the time of each run, and ``build/char/CORNER/CELL/result.json`` keeps it. These times come from ``.ci/run`` on fresh clones pinned to two cores, so two ngspice runs shared them. The first figure of each pair is commit 0f3734c, with C-only netlists, and the second is commit 123c799, with rc netlists and the KLU solver. The two runs were made side by side on the same machine, each on two cores of its own:
+``make char`` prints the time of each run, and ``build/char/CORNER/CELL/result.json`` keeps it. These times come from ``.ci/run`` on fresh clones pinned to two cores, so two ngspice runs shared them. The first figure of each row is commit 0f3734c, with C-only netlists, and the second is commit 123c799, with rc netlists and the KLU solver. These two runs were made side by side on the same machine, each on two cores of its own. The third is commit ed59a80, which added ``gbhv__clkbuf_16`` and trimmed both clock buffers, from a later run on two cores:
 
 .. list-table::
    :header-rows: 1
@@ -302,19 +302,23 @@ Run time
      - ss_100C_3v00 (s)
      - ff_n40C_3v60 (s)
    * - ``gbhv__inv_1``
-     - 14.3, 18.3
-     - 14.6, 16.8
-     - 15.0, 13.5
+     - 14.3, 18.3, 15.1
+     - 14.6, 16.8, 15.3
+     - 15.0, 13.5, 15.1
    * - ``gbhv__inv_4``
-     - 26.9, 43.8
-     - 24.9, 42.0
-     - 27.0, 34.3
+     - 26.9, 43.8, 40.1
+     - 24.9, 42.0, 31.0
+     - 27.0, 34.3, 38.3
    * - ``gbhv__clkbuf_8``
-     - 57.0, 140.7
-     - 64.6, 122.9
-     - 61.5, 107.4
+     - 57.0, 140.7, 130.4
+     - 64.6, 122.9, 127.4
+     - 61.5, 107.4, 109.6
+   * - ``gbhv__clkbuf_16``
+     - 300.8 at ed59a80
+     - 281.4 at ed59a80
+     - 284.8 at ed59a80
 
-The tap and fill cells take no time. The whole characterisation took 175 s and 315 s. The rc netlist of ``gbhv__clkbuf_8`` has 250 resistors and 129 nodes, against 7 nets in the C-only one, and a deck holds eight copies. On an rc netlist of that cell from attempt 2 of the wiring study, its deck at tt took 246 s on one core with ngspice's default solver and 132 s with KLU, run one after the other. The two runs printed the same delays, transitions and charges to the last digit, and leakage within 0.04%. The kit's ngspice settings, which came in at commit 3bba3ce, changed no run time measurably.
+The tap and fill cells take no time. The whole characterisation took 175 s, 315 s and 789 s. The rc netlist of ``gbhv__clkbuf_8`` had 250 resistors and 129 nodes at commit 123c799, against 7 nets in the C-only one, and that of ``gbhv__clkbuf_16`` has 565 resistors and 243 nodes at commit ed59a80. A deck holds eight copies of its cell. At ed59a80 the runs took 1388 s in sum, so the two workers ended about 95 s later than an even split would, because the three decks of ``gbhv__clkbuf_16`` were the last to start. On an rc netlist of that cell from attempt 2 of the wiring study, its deck at tt took 246 s on one core with ngspice's default solver and 132 s with KLU, run one after the other. The two runs printed the same delays, transitions and charges to the last digit, and leakage within 0.04%. The kit's ngspice settings, which came in at commit 3bba3ce, changed no run time measurably.
 
 Verilog
 -------

@@ -668,6 +668,8 @@ These are the figures of the run above, in ps, with sigma as the sample standard
      - 0.89
      - 889.39 (sample 28)
 
+The skews were computed a second way for sample 7, the worst in output skew, from its log with a few lines of Python that are not kept. Each output's arrival was rebuilt as the trunk's delay plus the branch stage's plus the final stage's, as in the stage sums. The rebuilt arrivals differ from the measured ones by at most 0.0001 ps, and give the same spread (3.44 ps rising, 6.53 ps falling), the same latest outputs (1 and 10) and the same earliest (15 and 0). The branch skew came out 3.07 ps either way.
+
 The path has no wires between its cells, so all of its skew comes from mismatch. The DCD's mean lies 3.0 ps below the nominal -2.1 ps at tt, and 26 of the 30 samples are negative. Every sample is inside the specification's mismatch rows (25 ps of DCD and 30 ps of skew), which the macro's benches will judge with its wires. Note that the project's stretch target of 5 ps of skew in each sample is already missed by five samples (7, 9, 15, 17 and 28) on this path, before the macro adds its wires. The DCD stays inside the stretch target of 12 ps in every sample, with 0.9 ps to spare in the worst. The same 30 seeds on the schematic optimum's extracted netlists (``make extract`` before the trim, run with ``--jobs 3``) gave a DCD of -16.06 ps on average against -12.31 ps nominal, a sigma of 2.85 ps and a worst sample of -21.31 ps, an output skew of 4.14 ps on average (worst 6.35 ps) and a branch skew of 2.44 ps (worst 3.86 ps). Both sizings lose 3 to 4 ps of mean DCD under mismatch, and the trimmed sizing spreads more (sigma 4.48 against 2.85 ps). The cause of either was not studied.
 
 Bench time

@@ -430,7 +430,7 @@ On the path built from the rc-extracted layouts, the schematic optimum lost its 
      - -8.8
      - -5.7
 
-An extracted run takes 20 to 40 times as long as a schematic run, so the fit search was not run on extracted layouts, which would take 45 of them for each iteration. The trim used the search on schematics with ``--shift`` instead. The runner first simulates the start row on its schematics and on its extracted layouts at every corner, and then adds each corner's difference (the shift) to every schematic result of the search. The widths it picks are drawn, extracted and run with ``--extracted``. The fit search's runs go to ``build/sizing/fit/START_shifted/``.
+An extracted run takes 10 to 40 times as long as a schematic run, so the fit search was not run on extracted layouts, which would take 45 of them for each iteration. The trim used the search on schematics with ``--shift`` instead. The runner first simulates the start row on its schematics and on its extracted layouts at every corner, and then adds each corner's difference (the shift) to every schematic result of the search. The widths it picks are drawn, extracted and run with ``--extracted``. The fit search's runs go to ``build/sizing/fit/START_shifted/``.
 
 .. code-block:: sh
 
@@ -497,14 +497,14 @@ Each attempt below names its row in ``benches/sizing/candidates.txt``. Its width
      - 948.1, 952.4
      -
 
-Attempt 1 met the target of 8 ps. Both fit searches missed their prediction by 3.5 to 5.6 ps, in opposite directions, because the extracted path moves 1.4 to 2.2 times as far as the schematics for the same change of widths, which the shift does not model. From ``trim_1`` to ``trim_2`` the schematic DCD fell by 3.2 to 5.1 ps and the extracted DCD by 6.9 to 10.6 ps. Attempt 3 therefore took each corner's extracted DCD as linear along the line between the two attempts, and chose the point where ``ff`` and ``ss`` balance. It landed within 0.5 ps of that line at every corner.
+Attempt 1 met the target of 8 ps. Both fit searches missed their prediction by 3.3 to 5.5 ps, in opposite directions, because the extracted path moves 1.3 to 2.2 times as far as the schematics for the same change of widths, which the shift does not model. From ``trim_1`` to ``trim_2`` the schematic DCD fell by 3.2 to 5.1 ps and the extracted DCD by 6.9 to 10.6 ps. Attempt 3 therefore took each corner's extracted DCD as linear along the line between the two attempts, and chose the point where ``ff`` and ``ss`` balance. It landed within 0.5 ps of that line at every corner.
 
-The ``ss`` and ``ff`` corners set the floor. Supply and temperature move the nFET and the pFET in different measure, so the two corners cannot be balanced by the P/N ratio alone, and every attempt keeps them about 8 ps apart.
+The ``ss`` and ``ff`` corners set the floor. Supply and temperature move the nFET and the pFET in different measure, so the two corners cannot be balanced by the P/N ratio alone, and the three attempts keep them 5.7 to 9.4 ps apart.
 
 Trimmed sizing
 --------------
 
-The trimmed sizing is ``trim_3``. ``cells/gbhv__clkbuf_8.spice`` and ``cells/gbhv__clkbuf_16.spice`` hold it, the generator draws it, and the row ``chosen`` runs it. The netlists that ``make extract`` writes for the two cells are the same, line for line after the first, as those that ``--extracted --only trim_3`` drew and extracted, so the figures of ``trim_3`` are those of the library's cells.
+The trimmed sizing is ``trim_3``. ``cells/gbhv__clkbuf_8.spice`` and ``cells/gbhv__clkbuf_16.spice`` hold it, the generator draws it, and the row ``chosen`` runs it. The netlists that ``make extract`` writes for the two cells are the same, byte for byte, as those that ``--extracted --only trim_3`` drew and extracted, so the figures of ``trim_3`` are those of the library's cells.
 
 .. list-table::
    :header-rows: 1

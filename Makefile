@@ -111,7 +111,7 @@ views: char liberty verilog
 # the wiring study of doc/characterisation.rst: each logic cell's rc netlist against its C-only
 # one at the middle table point, and what the resistance of gbhv__inv_4's gate net adds
 WIRING := $(BUILD)/wiring
-WIRING_CELLS := gbhv__inv_1 gbhv__inv_4 gbhv__clkbuf_8
+WIRING_CELLS := gbhv__inv_1 gbhv__inv_4 gbhv__clkbuf_8 gbhv__clkbuf_16
 MIDDLE := $(PYTHON) char/characterise.py --cells-file char/middle.toml --corner $(TYPICAL) \
   --lef $(BUILD)/lef
 wiring: extract

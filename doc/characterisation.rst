@@ -179,7 +179,32 @@ The resistance of a cell's own wiring, contacts and poly slows it, and the rc ne
      - 167.30 to 182.82 (+9.27%)
      - 168.43 to 180.32 (+7.06%)
 
-Every cell meets the target, so no cell is listed as a miss. ``gbhv__clkbuf_8`` meets it with almost no margin on its rising delay. The transitions grow more than the delays, and the target does not bound them.
+The clock buffers were trimmed afterwards (doc/sizing.rst), and ``gbhv__clkbuf_16`` was added at its middle point (0.2 ns, 0.16 pF). These rows come from ``make wiring`` at commit cbc0da2, where the other two cells gave the same figures as above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 9 18 18 18 18
+
+   * - cell
+     - load (pF)
+     - rising delay, C-only to rc (ps)
+     - falling delay (ps)
+     - rising transition (ps)
+     - falling transition (ps)
+   * - ``gbhv__clkbuf_8``, trimmed
+     - 0.08
+     - 302.91 to 318.05 (+5.00%)
+     - 299.70 to 313.68 (+4.66%)
+     - 164.57 to 180.11 (+9.44%)
+     - 168.61 to 180.52 (+7.06%)
+   * - ``gbhv__clkbuf_16``
+     - 0.16
+     - 259.43 to 274.91 (+5.97%)
+     - 319.33 to 336.67 (+5.43%)
+     - 156.72 to 174.35 (+11.25%)
+     - 163.20 to 176.93 (+8.41%)
+
+``gbhv__clkbuf_16`` misses the target on both delays and is listed here as a miss. Its stages are drawn by the same inverter chain as the other cells, with the same straps, and no attempt was made on its layout, because any change to it needs the trim on the extracted path again. The trimmed ``gbhv__clkbuf_8`` meets the target with 0.002% to spare on its rising delay (+4.998%). The transitions grow more than the delays, and the target does not bound them.
 
 Most of what remains sits in the source connections, whose contacts no strap can bypass. Magic's extraction gives each licon 585 ohm on P diffusion and 185 ohm on N diffusion, and a source column holds four licons on a 1.5 um pFET and one on a 0.42 um nFET. In a probe that shorted every other net's resistors (not kept in the project), the supply connections alone added 3.7% to the rising delay of ``gbhv__inv_4`` and 3.4% to that of ``gbhv__clkbuf_8`` in attempt 2 below.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13), row 29 from the cells' wiring resistance (issue 14), and rows 30 and 31 from the clock buffers' extracted path and its mismatch (issue 15). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
+This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13), row 29 from the cells' wiring resistance (issue 14), and rows 30 to 32 from the clock buffers' extracted path, its mismatch and the wiring of clkbuf_16 (issue 15). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,11 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - medium
      - None in the cells. Every sample is inside the specification's mismatch rows (25 ps and 30 ps). The stretch target of 5 ps of skew is likely to be missed by the macro, whose wires add to the skew.
      - ``benches/sizing/mismatch.py``, with fixed seeds, whose table is in doc/sizing.rst. The macro's mismatch rows will judge the figures with the wires once its benches are written.
+   * - 32
+     - gbhv__clkbuf_16, drawn with the same straps as the other cells, misses the project's wiring target of 5%. At its middle point at tt (0.2 ns, 0.16 pF) the rc netlist's rising delay is 5.97% and its falling delay 5.43% longer than the C-only netlist's. The trimmed gbhv__clkbuf_8 gives +5.00% on its rising delay, at the edge of the target.
+     - low
+     - None yet. Any change to the layout of clkbuf_16 needs the trim on the extracted path again, so it is left for a later issue. The Liberty is characterised on the rc netlist, so its figures include the loss.
+     - ``make wiring``, which CI does not run. The miss is listed in doc/characterisation.rst.
 
 The split-transistor fault is a fault of the specification rather than a review case. The patch tests/faults/split_hv_transistor.patch moves the thick-oxide edge across the nFET gate of gbhv__inv_1, so part of the device extracts as a thin-oxide transistor, and lvs must fail on it.
 

@@ -16,7 +16,7 @@ import sizing  # noqa: E402
 import standin  # noqa: E402
 from sizing import SizingError  # noqa: E402
 
-# figures of the three case logs, worked out by hand from make_cases.py
+# figures of the three case logs, from the offsets that make_cases.py writes into them
 EXPECTED = {
     1: {"dcd": -3.0, "skew": 4.0, "branch_skew": 3.0, "insertion": 700.0},
     2: {"dcd": 5.0, "skew": 6.0, "branch_skew": 1.0, "insertion": 710.0},

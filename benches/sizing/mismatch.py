@@ -19,7 +19,6 @@ from sizing import SizingError
 PORTS = ["A", "X", "VGND", "VNB", "VPB", "VPWR"]
 PROCESS = "tt_mm"
 BRANCHES = [f"branch{k}" for k in range(sizing.TILES)]
-BRANCH_MEASURES = [f"delay_{edge}_{net}" for net in BRANCHES for edge in ("rise", "fall")]
 
 # Sample i runs with seed SEED_BASE + i, so every sample can be rerun on its own.
 SEED_BASE = 1000
@@ -31,10 +30,6 @@ HEADINGS = {"dcd": "DCD", "skew": "output skew", "branch_skew": "branch skew",
 
 def seed(sample):
     return SEED_BASE + sample
-
-
-def measure_names():
-    return list(dict.fromkeys(sizing.tree_measure_names() + BRANCH_MEASURES))
 
 
 def check_tools():
@@ -151,7 +146,7 @@ def run_sample(deck, sample, folder):
     label = f"{folder.name} (seed {seed(sample)})"
     start = time.monotonic()
     log = sizing.run_ngspice(folder, seeded(deck, sample), label)
-    values = sizing.parse_measures(log, measure_names(), label)
+    values = sizing.parse_measures(log, sizing.tree_measure_names(), label)
     sizing.check_stage_sums(values, label)
     return values, time.monotonic() - start
 
@@ -196,8 +191,6 @@ def main(argv=None):
         corner = typical_corner()
         build.mkdir(parents=True, exist_ok=True)
 
-        # Fill in the template once, so every sample runs the same deck even if the template
-        # is edited during the run.
         deck = tree_deck(corner, paths)
 
         # run every sample and sample 1 a second time with the same seed

@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import functools
 import itertools
 import json
 import os
@@ -202,8 +203,15 @@ def render(template, corner, **values):
         raise SizingError(f"{template}: cannot fill in the template: {error}") from None
 
 
+# Read each template once, so that every run of a sweep gets the same deck even if the file is
+# edited while the sweep runs
+@functools.cache
+def template_text(template):
+    return Path(template).read_text()
+
+
 def fill(template, corner, **values):
-    return string.Template(Path(template).read_text()).substitute(
+    return string.Template(template_text(Path(template).resolve())).substitute(
         PDK_ROOT=os.environ["PDK_ROOT"], process=corner.process, temp=f"{corner.temp:g}",
         vdd=f"{corner.vdd:g}", half=f"{corner.vdd / 2:g}", low=f"{corner.vdd * 0.2:g}",
         high=f"{corner.vdd * 0.8:g}", **values)

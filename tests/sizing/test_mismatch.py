@@ -32,7 +32,7 @@ ROUND = {
 
 
 def parse(case):
-    return sizing.parse_measures((CASES / case).read_text(), mismatch.measure_names(),
+    return sizing.parse_measures((CASES / case).read_text(), sizing.tree_measure_names(),
                                  "sample_01 (seed 1001)")
 
 

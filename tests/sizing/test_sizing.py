@@ -335,6 +335,16 @@ def test_garbled_template_fails(monkeypatch):
         sizing.render(CASES / "garbled_template.spice", corner)
 
 
+def test_template_edited_during_a_sweep_is_not_read_again(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    corner = sizing.Corner("tt_025C_3v30", "tt", 3.3, 25.0)
+    template = tmp_path / "bench.spice"
+    template.write_text("first deck at $vdd V\n")
+    assert sizing.render(template, corner) == "first deck at 3.3 V\n"
+    template.write_text("edited deck\n")
+    assert sizing.render(template, corner) == "first deck at 3.3 V\n"
+
+
 def test_relative_build_folder_reaches_the_schematics(tmp_path, monkeypatch):
     # a stand-in that fails the way ngspice does on an include it cannot open
     script = ('for file in $(sed -n "s/^\\.include //p" deck.spice); do\n'

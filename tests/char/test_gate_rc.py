@@ -83,6 +83,16 @@ def test_merge_joins_the_net_and_keeps_the_others():
     assert "A__" not in merged
 
 
+def test_merge_command_writes_the_netlist(tmp_path):
+    out = tmp_path / "gate" / "ladder.spice"
+    result = subprocess.run([sys.executable, str(SCRIPT), "merge", str(CASES / "ladder.spice"),
+                             "A", "--out", str(out)], capture_output=True, text=True, timeout=60)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    merged, _ = gate_rc.merge(CASES / "ladder.spice", "ladder", "A")
+    assert out.read_text() == merged
+
+
 def test_merge_of_a_net_without_resistors_fails():
     with pytest.raises(gate_rc.NetlistError, match="no resistor of net B"):
         gate_rc.merge(CASES / "ladder.spice", "ladder", "B")

@@ -76,6 +76,7 @@ def test_table_gives_each_cell_its_verdict(tmp_path, rise, fall, verdict, last):
     ("not json", "cannot read"),
     ("two points", "holds 2 by 1 points"),
     ("nan", "gives cell_rise"),
+    ("two values", "has no single cell_rise value"),
     ("no table", "garbled"),
     ("other load", "the reference at 0.2 ns, 0.08 pF but rc at 0.2 ns, 0.02 pF"),
 ])
@@ -90,6 +91,8 @@ def test_unreadable_result_fails(tmp_path, damage, says):
         write(tmp_path / "rc", slews=(0.2, 0.5))
     elif damage == "nan":
         write(tmp_path / "rc", rise=float("nan"))
+    elif damage == "two values":
+        write(tmp_path / "rc", cell_rise=[[0.2, 0.21]])
     elif damage == "no table":
         data = json.loads(path.read_text())
         del data["fall_transition"]
@@ -100,3 +103,20 @@ def test_unreadable_result_fails(tmp_path, damage, says):
     assert result.returncode == 1
     assert result.stdout.startswith("FAIL")
     assert says in result.stdout
+
+
+def test_zero_delay_fails(tmp_path):
+    write(tmp_path / "c")
+    write(tmp_path / "rc", rise=0.0)
+    result = run(tmp_path, "gbhv__inv_4")
+    assert result.returncode == 1
+    assert "gives cell_rise = 0.0" in result.stdout
+
+
+def test_delay_just_above_zero_passes(tmp_path):
+    # 0.5 ps on both sides
+    write(tmp_path / "c", rise=0.0005, fall=0.0005)
+    write(tmp_path / "rc", rise=0.0005, fall=0.0005)
+    result = run(tmp_path, "gbhv__inv_4")
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[-1] == "1 of 1 cells meet the target"

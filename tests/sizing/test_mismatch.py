@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -189,10 +190,10 @@ def install(tmp_path, monkeypatch, script):
     library.write_text(".lib tt_mm\n.endl tt_mm\n")
 
 
-def by_seed(repeat_case=None):
+def by_seed(repeat_case=None, logs=CASES):
     """Stand-in script that prints the case log of the sample named by the deck's seed."""
     script = (f"sample=$(($(sed -n 's/^\\.option seed=//p' deck.spice) - {mismatch.SEED_BASE}))\n"
-              f"log='{CASES}/sample_'$sample.out\n")
+              f"log='{logs}/sample_'$sample.out\n")
     if repeat_case:
         script += f"case $(basename \"$PWD\") in repeat_*) log='{CASES / repeat_case}' ;; esac\n"
     return script + 'cat "$log"\n'
@@ -219,6 +220,37 @@ def test_whole_run(tmp_path, monkeypatch, capsys):
     first, third = ((tmp_path / "build" / f"sample_{n:02d}" / "deck.spice").read_text().splitlines()
                     for n in (1, 3))
     assert first[1] != third[1] and first[2:] == third[2:]
+
+
+def shifted_logs(folder, count):
+    """Logs of sample 1 with every output delay later by the sample number, in ps."""
+    folder.mkdir()
+    lines = (CASES / "sample_1.out").read_text().splitlines()
+    for sample in range(1, count + 1):
+        text = []
+        for line in lines:
+            match = re.match(r"(delay_(?:rise|fall)_\d+)\s*=\s*(\S+)$", line)
+            if match:
+                line = f"{match[1]:<20}=  {float(match[2]) + sample * 1e-12:.6e}"
+            text.append(line)
+        (folder / f"sample_{sample}.out").write_text("\n".join(text) + "\n")
+
+
+def test_default_is_thirty_samples(tmp_path, monkeypatch):
+    # one log more than needed, so a larger default fails on the count, not on a missing log
+    shifted_logs(tmp_path / "logs", 31)
+    seen = tmp_path / "seeds"
+    install(tmp_path, monkeypatch, f"sed -n 's/^\\.option seed=//p' deck.spice >> '{seen}'\n"
+            + by_seed(logs=tmp_path / "logs"))
+    assert mismatch.main(["--netlists", str(CASES / "netlists"), "--jobs", "2",
+                          "--build", str(tmp_path / "build")]) == 0
+
+    # count the runs and the reported samples
+    seeds = sorted(int(line) for line in seen.read_text().split())
+    print(f"stand-in saw {len(seeds)} runs")
+    assert seeds == sorted([mismatch.seed(1)] + [mismatch.seed(n) for n in range(1, 31)])
+    results = json.loads((tmp_path / "build" / "results.json").read_text())
+    assert sorted(results["samples"], key=int) == [str(n) for n in range(1, 31)]
 
 
 def test_two_samples_are_enough(tmp_path, monkeypatch):

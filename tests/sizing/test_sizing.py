@@ -224,6 +224,8 @@ def test_generated_schematic_reads_back(tmp_path):
     ("wrong_ports.spice", "ports"),
     ("short_length.spice", "l=0.45"),
     ("three_stages.spice", "expected two stages"),
+    ("no_pfet_length.spice", "unreadable device line: XMP1"),
+    ("no_pfet_length_first.spice", "unreadable device line: XMP1"),
 ])
 def test_bad_schematic_fails(case, message):
     with pytest.raises(SizingError, match=message):
@@ -343,6 +345,40 @@ def test_template_edited_during_a_sweep_is_not_read_again(tmp_path, monkeypatch)
     assert sizing.render(template, corner) == "first deck at 3.3 V\n"
     template.write_text("edited deck\n")
     assert sizing.render(template, corner) == "first deck at 3.3 V\n"
+
+
+def test_device_currents_use_the_default_widths(tmp_path, monkeypatch):
+    # keep each deck, and give sf and fs their skew by the run folder's corner name
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    skewed = {process: (nfet, pfet) for process, nfet, pfet in standin.SKEWED}
+    script = (f'cp deck.spice "$(mktemp -p \'{decks}\')"\n'
+              'case "$(basename "$PWD")" in\n'
+              + "".join(f"  {process}_*) nfet={nfet} pfet={pfet} ;;\n"
+                        for process, (nfet, pfet) in skewed.items() if process != "tt")
+              + f"  *) nfet={skewed['tt'][0]} pfet={skewed['tt'][1]} ;;\n"
+              'esac\n'
+              'for name in full half; do\n'
+              '  echo "nfet_$name = $nfet"\n'
+              '  echo "pfet_$name = $pfet"\n'
+              'done\n'
+              'echo "bench finished"\n')
+    measure_currents = sizing.measure_currents
+    standin.install(sizing, tmp_path, monkeypatch, script)
+    monkeypatch.setattr(sizing, "measure_currents", measure_currents)
+    assert sizing.main(["--currents", "--jobs", "1", "--build", str(tmp_path / "build")]) == 0
+
+    # check the device lines of every deck
+    recorded = list(decks.iterdir())
+    print(f"stand-in saw {len(recorded)} device-current decks")
+    assert len(recorded) == len(sizing.read_corners())
+    for path in recorded:
+        devices = [line.split() for line in path.read_text().splitlines()
+                   if line[:1] in ("X", "x", "M", "m")]
+        nfets = [fields for fields in devices if sizing.NFET in fields]
+        pfets = [fields for fields in devices if sizing.PFET in fields]
+        assert nfets and all("w=0.75" in fields for fields in nfets), path.read_text()
+        assert pfets and all("w=1.5" in fields for fields in pfets), path.read_text()
 
 
 def test_relative_build_folder_reaches_the_schematics(tmp_path, monkeypatch):

@@ -26,13 +26,17 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 SETTLED_SHARE = 0.02
 END_MARGIN_S = 1e-12
 START_NS = 0.1
-MAX_STEP_PS = 10
+MAX_STEP_PS = 200
+TRUNCATION_TOLERANCE = 0.003
+PIVOT_THRESHOLD = 0.1
+TIME_POINTS = 20000
 LEAKAGE_GMIN = 1e-15
 TRANSIENT_GMIN = 1e-12
-RUN_LIMIT_S = 1800
 CAPACITANCE_SLEW_NS = 0.2
 MEASURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)")
 MARKER = re.compile(r"^char (slew|done)\b\s*(\S*)")
+STEPPING = re.compile(r"Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping", re.I)
+BUDGET_MET = re.compile(r"condition met: stop\s+after\s+\d+", re.I)
 
 
 class CharError(Exception):
@@ -183,8 +187,9 @@ def deck(cell, corner, ports, netlist, pdk_root):
         f'.lib "{pdk_root}/{MODELS}" {corner.process}',
         f'.include "{netlist}"',
         f".temp {corner.temp:g}",
-        "* the KLU solver: the same figures as the default one, in half the time on rc netlists",
-        ".option klu",
+        "* KLU with a pivot threshold that its operating point needs on rc netlists, and a step",
+        "* set by truncation error rather than a fixed small limit",
+        f".option klu pivrel={PIVOT_THRESHOLD:g} trtol={TRUNCATION_TOLERANCE:g}",
         "",
         "* input edges; the loop below sets the ramp and the hold",
         f"Vin a 0 PULSE(0 {vdd:g} {START_NS}n 1n 1n 10n 22n)",
@@ -206,6 +211,9 @@ def deck(cell, corner, ports, netlist, pdk_root):
     # leakage in both input states, with gmin far below the devices' own leakage
     control = [
         "", ".control", "set noaskquit",
+        "* count limits: ngspice's own iteration limits bound each operating point and each",
+        "* time point, and this budget bounds each transient",
+        f"stop after {TIME_POINTS}",
         f"option gmin={LEAKAGE_GMIN:g}",
         "op",
         f"let leak_low = -({vdd:g} * i(vp0) + v(a0) * i(vin0))",
@@ -270,11 +278,9 @@ def run_ngspice(folder, text, label):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=RUN_LIMIT_S)
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True)
     except FileNotFoundError:
         raise CharError(f"{label}: ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CharError(f"{label}: ngspice ran past {RUN_LIMIT_S} s") from None
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     if result.returncode != 0:
@@ -287,8 +293,11 @@ def parse(log, cell, corner):
     label = f"{cell.name} at {corner.name}"
     head, blocks, done = {}, [], False
     for number, line in enumerate(log.splitlines(), 1):
+        where = f", slew {cell.slews[len(blocks) - 1]:g} ns" if blocks else ""
+        if BUDGET_MET.search(line):
+            raise CharError(f"{label}{where}: the transient ran past its limit of {TIME_POINTS} "
+                            f"time points: {line.strip()}")
         if re.search(r"\berror\b", line, re.I) or "failed!" in line:
-            where = f", slew {cell.slews[len(blocks) - 1]:g} ns" if blocks else ""
             raise CharError(f"{label}{where}: ngspice reported: {line.strip()}")
         marker = MARKER.match(line.strip())
         if marker:
@@ -332,6 +341,20 @@ def parse(log, cell, corner):
             if name not in block:
                 raise CharError(f"{label}: measure {name} failed at {point(cell, index, name)}")
     return head, blocks
+
+
+def stepped(log, cell):
+    """The operating points that needed gmin or source stepping, as 'KIND stepping at PHASE'."""
+    found, slews = [], 0
+    for line in log.splitlines():
+        if MARKER.match(line.strip()):
+            slews += 1
+            continue
+        match = STEPPING.search(line)
+        if match:
+            phase = f"slew {cell.slews[slews - 1]:g} ns" if 0 < slews <= len(cell.slews) else "leakage"
+            found.append(f"{match.group(1).lower()} stepping at {phase}")
+    return found
 
 
 def same_number(word, expected):
@@ -457,6 +480,7 @@ def characterise(cell, corner, netlists, lef, out, pdk_root):
         faults = growth_faults(result)
         if faults:
             raise CharError("\n".join(faults))
+        result["stepped"] = stepped(log, cell)
     else:
         folder.mkdir(parents=True)
         result = physical_result(cell, corner)
@@ -516,6 +540,9 @@ def main(argv=None):
             try:
                 result = future.result()
                 print(f"done  {cell.name} at {corner.name} in {result['seconds']:.1f} s", flush=True)
+                for stepping in result.get("stepped", []):
+                    print(f"note  {cell.name} at {corner.name}: an operating point needed "
+                          f"{stepping}", flush=True)
             except CharError as error:
                 failures.append(str(error))
                 print(f"FAIL  {error}", flush=True)

@@ -14,6 +14,6 @@ module gbhv__clkbuf_16 (A, X, VGND, VNB, VPB, VPWR);
   assign X = A;
 
   specify
-    (A => X) = (0.2749, 0.3367);
+    (A => X) = (0.2748, 0.3366);
   endspecify
 endmodule

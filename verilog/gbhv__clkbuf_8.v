@@ -14,6 +14,6 @@ module gbhv__clkbuf_8 (A, X, VGND, VNB, VPB, VPWR);
   assign X = A;
 
   specify
-    (A => X) = (0.3181, 0.3137);
+    (A => X) = (0.3180, 0.3136);
   endspecify
 endmodule

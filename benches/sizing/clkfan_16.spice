@@ -62,49 +62,52 @@ Cload13 out13 VGND 100f
 Cload14 out14 VGND 100f
 Cload15 out15 VGND 100f
 
-* start from the operating point and measure the second period
-* KLU takes half the time of the default solver on extracted cells at this step, with the
-* same crossings, though its operating point falls back to source stepping
-.option klu
-.tran 5p 17.5n
+* Start from the operating point and measure the first period. KLU needs a pivot threshold
+* of 0.1 on the extracted wiring, or its operating point falls back to source stepping, and a
+* step set by truncation error costs a fifth of a fixed 5 ps one at the same crossings.
+.option klu pivrel=0.1 trtol=0.003
+.tran 5p 8n 0 200p
 
 .control
 * A doubled dollar sign in this template is a single one in the deck.
 set num_threads=1
+* count limits: ngspice's own iteration limits bound the operating point and each time
+* point, and this budget bounds the transient
+stop after $time_points
 run
-meas tran input_high TRIG v(CLK) VAL=$half RISE=2 TARG v(CLK) VAL=$half FALL=2
+meas tran input_high TRIG v(CLK) VAL=$half RISE=1 TARG v(CLK) VAL=$half FALL=1
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran high_$$k TRIG v(out$$k) VAL=$half RISE=2 TARG v(out$$k) VAL=$half FALL=2
-  meas tran delay_rise_$$k TRIG v(CLK) VAL=$half RISE=2 TARG v(out$$k) VAL=$half RISE=2
-  meas tran delay_fall_$$k TRIG v(CLK) VAL=$half FALL=2 TARG v(out$$k) VAL=$half FALL=2
-  meas tran slew_rise_$$k TRIG v(out$$k) VAL=$low RISE=2 TARG v(out$$k) VAL=$high RISE=2
-  meas tran slew_fall_$$k TRIG v(out$$k) VAL=$high FALL=2 TARG v(out$$k) VAL=$low FALL=2
+  meas tran high_$$k TRIG v(out$$k) VAL=$half RISE=1 TARG v(out$$k) VAL=$half FALL=1
+  meas tran delay_rise_$$k TRIG v(CLK) VAL=$half RISE=1 TARG v(out$$k) VAL=$half RISE=1
+  meas tran delay_fall_$$k TRIG v(CLK) VAL=$half FALL=1 TARG v(out$$k) VAL=$half FALL=1
+  meas tran slew_rise_$$k TRIG v(out$$k) VAL=$low RISE=1 TARG v(out$$k) VAL=$high RISE=1
+  meas tran slew_fall_$$k TRIG v(out$$k) VAL=$high FALL=1 TARG v(out$$k) VAL=$low FALL=1
 end
 foreach net trunk branch0 branch1 branch2 branch3
-  meas tran delay_rise_$$net TRIG v(CLK) VAL=$half RISE=2 TARG v($$net) VAL=$half RISE=2
-  meas tran delay_fall_$$net TRIG v(CLK) VAL=$half FALL=2 TARG v($$net) VAL=$half FALL=2
+  meas tran delay_rise_$$net TRIG v(CLK) VAL=$half RISE=1 TARG v($$net) VAL=$half RISE=1
+  meas tran delay_fall_$$net TRIG v(CLK) VAL=$half FALL=1 TARG v($$net) VAL=$half FALL=1
 end
 
 * each stage from its own input, for the stage-by-stage sum of the distortion
 foreach k 0 1 2 3
-  meas tran stage_rise_branch$$k TRIG v(trunk) VAL=$half RISE=2 TARG v(branch$$k) VAL=$half RISE=2
-  meas tran stage_fall_branch$$k TRIG v(trunk) VAL=$half FALL=2 TARG v(branch$$k) VAL=$half FALL=2
+  meas tran stage_rise_branch$$k TRIG v(trunk) VAL=$half RISE=1 TARG v(branch$$k) VAL=$half RISE=1
+  meas tran stage_fall_branch$$k TRIG v(trunk) VAL=$half FALL=1 TARG v(branch$$k) VAL=$half FALL=1
 end
 foreach k 0 1 2 3
-  meas tran stage_rise_leaf$$k TRIG v(branch0) VAL=$half RISE=2 TARG v(out$$k) VAL=$half RISE=2
-  meas tran stage_fall_leaf$$k TRIG v(branch0) VAL=$half FALL=2 TARG v(out$$k) VAL=$half FALL=2
+  meas tran stage_rise_leaf$$k TRIG v(branch0) VAL=$half RISE=1 TARG v(out$$k) VAL=$half RISE=1
+  meas tran stage_fall_leaf$$k TRIG v(branch0) VAL=$half FALL=1 TARG v(out$$k) VAL=$half FALL=1
 end
 foreach k 4 5 6 7
-  meas tran stage_rise_leaf$$k TRIG v(branch1) VAL=$half RISE=2 TARG v(out$$k) VAL=$half RISE=2
-  meas tran stage_fall_leaf$$k TRIG v(branch1) VAL=$half FALL=2 TARG v(out$$k) VAL=$half FALL=2
+  meas tran stage_rise_leaf$$k TRIG v(branch1) VAL=$half RISE=1 TARG v(out$$k) VAL=$half RISE=1
+  meas tran stage_fall_leaf$$k TRIG v(branch1) VAL=$half FALL=1 TARG v(out$$k) VAL=$half FALL=1
 end
 foreach k 8 9 10 11
-  meas tran stage_rise_leaf$$k TRIG v(branch2) VAL=$half RISE=2 TARG v(out$$k) VAL=$half RISE=2
-  meas tran stage_fall_leaf$$k TRIG v(branch2) VAL=$half FALL=2 TARG v(out$$k) VAL=$half FALL=2
+  meas tran stage_rise_leaf$$k TRIG v(branch2) VAL=$half RISE=1 TARG v(out$$k) VAL=$half RISE=1
+  meas tran stage_fall_leaf$$k TRIG v(branch2) VAL=$half FALL=1 TARG v(out$$k) VAL=$half FALL=1
 end
 foreach k 12 13 14 15
-  meas tran stage_rise_leaf$$k TRIG v(branch3) VAL=$half RISE=2 TARG v(out$$k) VAL=$half RISE=2
-  meas tran stage_fall_leaf$$k TRIG v(branch3) VAL=$half FALL=2 TARG v(out$$k) VAL=$half FALL=2
+  meas tran stage_rise_leaf$$k TRIG v(branch3) VAL=$half RISE=1 TARG v(out$$k) VAL=$half RISE=1
+  meas tran stage_fall_leaf$$k TRIG v(branch3) VAL=$half FALL=1 TARG v(out$$k) VAL=$half FALL=1
 end
 echo bench finished
 .endc

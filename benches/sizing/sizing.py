@@ -52,6 +52,7 @@ FIT_STEP = 0.05
 MOVE_LIMIT = FIT_STEP
 TILES = 4
 STAGE_SUM_TOLERANCE = 1.0  # ps
+TIME_POINTS = 20000
 SIMPLEX_PIVOTS = 1000
 GRID_WALK_STEPS = 200
 
@@ -154,7 +155,10 @@ def read_cell(path, name):
                 raise SizingError(f"{path}: unreadable device line: {line}") from None
             if length != LENGTH:
                 raise SizingError(f"{path}: {fields[0]} has l={length:g}, expected {LENGTH:g}")
-            devices.setdefault(fields[2], {})[fields[5]] = (width, fingers)
+            pair = devices.setdefault(fields[2], {})
+            if fields[5] in pair:
+                raise SizingError(f"{path}: gate {fields[2]} has a second {fields[5]} line: {line}")
+            pair[fields[5]] = (width, fingers)
     if ports != ["A", "X", "VGND", "VNB", "VPB", "VPWR"]:
         raise SizingError(f"{path}: no subcircuit {name} with ports A X VGND VNB VPB VPWR")
     if len(devices) != 2 or "A" not in devices:
@@ -214,7 +218,7 @@ def fill(template, corner, **values):
     return string.Template(template_text(Path(template).resolve())).substitute(
         PDK_ROOT=os.environ["PDK_ROOT"], process=corner.process, temp=f"{corner.temp:g}",
         vdd=f"{corner.vdd:g}", half=f"{corner.vdd / 2:g}", low=f"{corner.vdd * 0.2:g}",
-        high=f"{corner.vdd * 0.8:g}", **values)
+        high=f"{corner.vdd * 0.8:g}", time_points=TIME_POINTS, **values)
 
 
 def run_ngspice(folder, deck_text, label):
@@ -231,9 +235,18 @@ def run_ngspice(folder, deck_text, label):
     (folder / "ngspice.log").write_text(log)
     if result.returncode != 0:
         raise SizingError(f"{label}: ngspice exited with {result.returncode}, see {folder}/ngspice.log")
+    for kind in stepped(log):
+        print(f"note: {label}: an operating point needed {kind} stepping", flush=True)
     return log
 
 
+def stepped(log):
+    """Kinds of stepping that the run's operating points needed, in order."""
+    return [match.group(1).lower() for match in STEPPING.finditer(log)]
+
+
+STEPPING = re.compile(r"Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping", re.I)
+BUDGET_MET = re.compile(r"condition met: stop\s+after\s+\d+", re.I)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|failed!|simulation interrupted|aborted"
                         r"|timestep too small|could not find", re.IGNORECASE)
 VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
@@ -242,6 +255,9 @@ VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 def parse_measures(text, names, label):
     """Pick the named values from ngspice output; any error or gap fails."""
     for line in text.splitlines():
+        if BUDGET_MET.search(line):
+            raise SizingError(f"{label}: the transient ran past its limit of {TIME_POINTS} time "
+                              f"points: {line.strip()}")
         if ERROR_LINE.search(line):
             raise SizingError(f"{label}: ngspice reported: {line.strip()}")
     if "bench finished" not in text:

@@ -50,8 +50,21 @@ FAULTS = {
                                          "STANDIN_MEASURE": "d1_3",
                                          "STANDIN_LINE": "d1_3 = 1.281168e-10\nd1_3 = 1.3e-10"},
                          ["measure d1_3 is printed twice"]),
+    # the budget of time points cut one transient short, and its measures still came out
+    "time_point_budget": ("gbhv__inv_1", {"STANDIN_LOG": LOG, "STANDIN_BLOCK": SLEW_BLOCK,
+                                          "STANDIN_MEASURE": "d1_3",
+                                          "STANDIN_LINE": f"1 : condition met: stop  after {characterise.TIME_POINTS}\n"
+                                                          "doAnalyses: pause requested\n"
+                                                          "tran simulation interrupted\n"
+                                                          "d1_3 = 1.281168e-10"},
+                          [f"ran past its limit of {characterise.TIME_POINTS} time points"]),
 }
 PASSING = ("gbhv__inv_1", {"STANDIN_LOG": LOG}, [])
+STEPPED = ("gbhv__inv_1", {"STANDIN_LOG": LOG, "STANDIN_BLOCK": SLEW_BLOCK,
+                           "STANDIN_MEASURE": "d1_3",
+                           "STANDIN_LINE": "Note: Starting source stepping\n"
+                                           "Note: Source stepping completed\nd1_3 = 1.281168e-10"},
+           [])
 
 # point of each fault, named after the cell and corner
 POINTS = {
@@ -63,6 +76,7 @@ POINTS = {
     "nan_value": ["slew 0.2 ns", "load 0.045 pF"],
     "missing_measure": ["slew 0.2 ns", "load 0.008 pF"],
     "repeated_measure": ["slew 0.2 ns", "load 0.008 pF"],
+    "time_point_budget": ["slew 0.2 ns"],
 }
 
 # expected misses
@@ -77,7 +91,7 @@ def run(tmp_path_factory):
 
     def start(case):
         if case not in done:
-            cell, settings, _ = FAULTS.get(case, PASSING)
+            cell, settings, _ = FAULTS.get(case, STEPPED if case == "stepped" else PASSING)
             out = tmp_path_factory.mktemp(case)
             environment = dict(os.environ, PATH=f"{STANDIN.parent}{os.pathsep}{os.environ['PATH']}",
                                **{key: str(value) for key, value in settings.items()})
@@ -112,6 +126,21 @@ def test_saved_log_passes(run):
     written = json.loads((out / CORNER / "gbhv__inv_1" / "result.json").read_text())
     assert written["area_um2"] == pytest.approx(1.44 * 4.07)
     assert written["cell_rise"] == json.loads(SAVED.read_text())["cell_rise"]
+
+
+def test_stepped_operating_point_is_reported(run):
+    result, out = run("stepped")
+    assert result.returncode == 0, result.stdout + result.stderr
+    note = f"note  gbhv__inv_1 at {CORNER}: an operating point needed source stepping at slew 0.2 ns"
+    assert note in result.stdout.splitlines(), result.stdout
+    written = json.loads((out / CORNER / "gbhv__inv_1" / "result.json").read_text())
+    assert written["stepped"] == ["source stepping at slew 0.2 ns"]
+
+
+def test_plain_operating_points_report_nothing(run):
+    result, out = run("saved_log")
+    assert "note  " not in result.stdout
+    assert json.loads((out / CORNER / "gbhv__inv_1" / "result.json").read_text())["stepped"] == []
 
 
 @pytest.mark.parametrize("case", listed(CRASHES))
@@ -154,6 +183,39 @@ def test_saved_log_gives_the_saved_result(tabled):
 def test_pin_capacitance_is_taken_at_0p2_ns(tabled):
     rise, fall = tabled["capacitance_by_slew_pf"][INV.slews.index(0.2)]
     assert (tabled["rise_capacitance_pf"], tabled["fall_capacitance_pf"]) == (rise, fall)
+
+
+@pytest.mark.parametrize("lines, found", [
+    (["Note: Starting dynamic gmin stepping", "char slew 0.0333333e-9"], ["dynamic gmin stepping at leakage"]),
+    (["char slew 0.0333333e-9", "char slew 0.1e-9", "Note: Starting true gmin stepping",
+      "Note: Starting source stepping"],
+     ["true gmin stepping at slew 0.06 ns", "source stepping at slew 0.06 ns"]),
+    (["char slew 0.0333333e-9", "Note: Source stepping completed"], []),
+])
+def test_stepping_is_placed_by_phase(lines, found):
+    assert characterise.stepped("\n".join(lines), INV) == found
+
+
+def test_stepping_of_a_real_run():
+    text = (ROOT / "tests" / "cases" / "sizing" / "stepped_op.out").read_text()
+    assert characterise.stepped(text, INV) == [f"{kind} stepping at leakage" for kind in
+                                               ("dynamic gmin", "true gmin", "source")]
+
+
+def test_real_ngspice_budget_is_seen(tmp_path):
+    deck = ("rc ladder\nV1 a 0 PULSE(0 1 0.1n 0.1n 0.1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n"
+            ".control\nstop after 200\ntran 1p 10n 0 10p\n.endc\n.end\n")
+    log = characterise.run_ngspice(tmp_path / "run", deck, "rc ladder")
+    assert characterise.BUDGET_MET.search(log), log
+
+
+def test_deck_bounds_every_transient_by_count():
+    deck = characterise.deck(INV, TT, ["A", "Y", "VGND", "VNB", "VPB", "VPWR"], "cell.spice", "kit")
+    control = deck.split(".control", 1)[1]
+    assert f"stop after {characterise.TIME_POINTS}" in control.split("foreach", 1)[0]
+    assert ".option klu pivrel=0.1 trtol=0.003" in deck
+    assert f"tran 1p $&stop 0 {characterise.MAX_STEP_PS}p" in control
+    assert "timeout" not in SCRIPT.read_text()
 
 
 # delay growth with load

@@ -226,6 +226,7 @@ def test_generated_schematic_reads_back(tmp_path):
     ("three_stages.spice", "expected two stages"),
     ("no_pfet_length.spice", "unreadable device line: XMP1"),
     ("no_pfet_length_first.spice", "unreadable device line: XMP1"),
+    ("second_pfet.spice", "gate A has a second sky130_fd_pr__pfet_g5v0d10v5 line: XMP9"),
 ])
 def test_bad_schematic_fails(case, message):
     with pytest.raises(SizingError, match=message):

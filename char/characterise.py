@@ -491,6 +491,15 @@ def characterise(cell, corner, netlists, lef, out, pdk_root):
     return result
 
 
+def run_order(jobs, netlists):
+    """Jobs with the largest netlists first, so that no long run is left to the end alone."""
+    def size(cell):
+        path = Path(netlists) / f"{cell.name}.spice"
+        return path.stat().st_size if cell.logic and path.is_file() else 0
+
+    return sorted(jobs, key=lambda job: size(job[0]), reverse=True)
+
+
 def workers():
     try:
         return len(os.sched_getaffinity(0))
@@ -528,7 +537,8 @@ def main(argv=None):
         print(f"FAIL  {error}")
         return 1
 
-    jobs = [(settings[name], corner) for corner in corners for name in args.cells]
+    jobs = run_order([(settings[name], corner) for corner in corners for name in args.cells],
+                     args.netlists)
     print(f"characterising {len(args.cells)} cells at {len(corners)} corners "
           f"with {args.jobs} workers")
     failures = []

@@ -218,6 +218,18 @@ def test_deck_bounds_every_transient_by_count():
     assert "timeout" not in SCRIPT.read_text()
 
 
+@pytest.mark.parametrize("names", [("gbhv__inv_1", "gbhv__clkbuf_8"), ("gbhv__clkbuf_8", "gbhv__inv_1")])
+def test_largest_netlist_runs_first(names, tmp_path):
+    (tmp_path / "gbhv__inv_1.spice").write_text("x" * 100)
+    (tmp_path / "gbhv__clkbuf_8.spice").write_text("x" * 101)
+    cells = {name: characterise.Cell(name, INV.slews, INV.loads, INV.function) for name in names}
+    cells["gbhv__tap_2"] = characterise.Cell("gbhv__tap_2", INV.slews, physical="tap")
+    jobs = [(cells[name], corner) for corner in ("tt", "ss") for name in (*names, "gbhv__tap_2")]
+    order = [(cell.name, corner) for cell, corner in characterise.run_order(jobs, tmp_path)]
+    assert order == [("gbhv__clkbuf_8", "tt"), ("gbhv__clkbuf_8", "ss"), ("gbhv__inv_1", "tt"),
+                     ("gbhv__inv_1", "ss"), ("gbhv__tap_2", "tt"), ("gbhv__tap_2", "ss")]
+
+
 # delay growth with load
 
 def grown(table, last):

@@ -2,7 +2,6 @@
 """Liberty shift between two builds"""
 
 import argparse
-import math
 import shlex
 import sys
 from pathlib import Path
@@ -57,12 +56,6 @@ class Largest:
 
 # reading
 
-def finite(name, values):
-    for value in values:
-        if not math.isfinite(value):
-            raise ShiftError(f"{name} holds {value}")
-
-
 def scalar(label, text):
     if not isinstance(text, str):
         raise ShiftError(f"{label} is not a single number")
@@ -72,7 +65,6 @@ def scalar(label, text):
         raise ShiftError(f"{label}: {error}") from None
     if len(values) != 1:
         raise ShiftError(f"{label} is not a single number: {text!r}")
-    finite(label, values)
     return Table(label, [values])
 
 
@@ -84,9 +76,6 @@ def table(label, group):
         first, second, rows = liberty.read_table(group)
     except liberty.LibertyError as error:
         raise ShiftError(f"{label}: {error}") from None
-    finite(f"{label}: index_1", first)
-    finite(f"{label}: index_2", second)
-    finite(f"{label}: values", [value for row in rows for value in row])
     return Table(label, rows, first, second)
 
 

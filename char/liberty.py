@@ -323,11 +323,15 @@ def parse(text):
     return top
 
 
+# a plain decimal number; Python's float also takes underscores, nan and inf
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+
+
 def numbers(text):
-    try:
-        return [float(word) for word in text.replace("\\", " ").split(",") if word.strip()]
-    except ValueError:
-        raise LibertyError(f"not a list of numbers: {text[:40]!r}") from None
+    words = [word.strip() for word in text.replace("\\", " ").split(",") if word.strip()]
+    if not all(NUMBER.fullmatch(word) for word in words):
+        raise LibertyError(f"not a list of numbers: {text[:40]!r}")
+    return [float(word) for word in words]
 
 
 def read_table(group):

@@ -317,10 +317,10 @@ ARC = "of pin Y from A"
      f"{OTHER}: gbhv__inv_1: cell_rise {ARC}: not a list of numbers: '1.000000, 1.0x0000"),
     (in_other(lambda text: text.replace("capacitance : 0.004000;", "capacitance : 0.0040.00;", 1)),
      f"{OTHER}: gbhv__inv_1: capacitance of pin A: not a list of numbers: '0.0040.00'"),
-    (rewrite("build", cell_rise=[(2, 1, float("nan"))]), f"{OTHER}: gbhv__inv_1: cell_rise {ARC}: values holds nan"),
-    (rewrite("lib", slews_ns=[0.1, float("inf"), 0.4]), f"{REFERENCE}: gbhv__inv_1: cell_rise {ARC}: index_1 holds inf"),
+    (rewrite("build", cell_rise=[(2, 1, float("nan"))]), f"{OTHER}: gbhv__inv_1: cell_rise {ARC}: not a list of numbers: .*nan"),
+    (rewrite("lib", slews_ns=[0.1, float("inf"), 0.4]), f"{REFERENCE}: gbhv__inv_1: cell_rise {ARC}: not a list of numbers: '0.1, inf"),
     (rewrite("build", leakage_nw={"!A": 0.01, "A": float("nan")}),
-     f'{OTHER}: gbhv__inv_1: cell_leakage_power holds nan'),
+     f'{OTHER}: gbhv__inv_1: cell_leakage_power: not a list of numbers: .nan'),
     (no_capacitance, f"{REFERENCE}: gbhv__inv_1: no pin capacitance to compare"),
     (in_other(lambda text: second_arc(text, "A")), f"{OTHER}: gbhv__inv_1: cell_rise {ARC} is given twice"),
     (in_other(lambda text: text[:text.rfind("\n    cell (")]),
@@ -363,13 +363,12 @@ def test_garbled_file_fails_the_script_without_a_traceback(tmp_path):
     print(run.stderr)
     assert run.returncode == 1
     assert run.stdout == ""
-    assert f"FAIL  {tmp_path / 'build'}/gbhv__{TT}.lib: gbhv__inv_1: cell_rise {ARC}: values holds nan" in run.stderr
+    assert (f"FAIL  {tmp_path / 'build'}/gbhv__{TT}.lib: gbhv__inv_1: cell_rise {ARC}: "
+            "not a list of numbers") in run.stderr
     assert "Traceback" not in run.stderr
 
 
-# Listed miss: liberty.numbers reads each word with Python's float, which takes an underscore
-# between digits, so a garbled "1.0_5" reads as 1.05 instead of failing.
-@pytest.mark.xfail(strict=True, reason="liberty.numbers accepts underscores between digits")
+# Python's float takes an underscore between digits, so a garbled "1.0_5" would read as 1.05
 def test_underscore_in_a_number_fails(tmp_path, capsys):
     print("checking a number with an underscore fails")
     write(tmp_path / "lib", [result()])

@@ -139,7 +139,7 @@ Running it
    * - ``make views``
      - all three, then copies the Liberty and Verilog into ``lib/`` and ``verilog/``
 
-``char/cells.toml`` holds each cell's function, loads and settling time. One ngspice deck is written for each cell and corner in ``build/char/CORNER/CELL/deck.spice``. It loads the kit's combined model library once, selects ngspice's KLU solver (``.option klu``), runs two operating points for leakage and then loops over the seven slews in a ``.control`` block. Each transient drives eight copies of the cell from the same straight ramp: copy 0 carries the middle load and has its own input source and supply for the pin capacitance, and copies 1 to 7 carry the seven loads, each with its own supply for the energy. The input rises, is held, falls and is held again, so one transient gives both edges. The step limit is 10 ps.
+``char/cells.toml`` holds each cell's function, loads and settling time. One ngspice deck is written for each cell and corner in ``build/char/CORNER/CELL/deck.spice``. It loads the kit's combined model library once, selects ngspice's KLU solver with the settings of *Solver settings* below, runs two operating points for leakage and then loops over the seven slews in a ``.control`` block. Each transient drives eight copies of the cell from the same straight ramp: copy 0 carries the middle load and has its own input source and supply for the pin capacitance, and copies 1 to 7 carry the seven loads, each with its own supply for the energy. The input rises, is held, falls and is held again, so one transient gives both edges. The time step follows the truncation error, up to 200 ps.
 
 Each run folder gets a ``.spiceinit`` with the kit's own ngspice settings (``ngbehavior=hsa`` and ``ng_nomodcheck``, as in the kit's ``libs.tech/ngspice/spinit``), one thread and ``rndseed=1``. Sign-off's runs use the same settings, so both simulate the same models.
 
@@ -311,12 +311,57 @@ Kit settings
 
 Over every table entry the largest change is 10.0 ps at ss and 4.8 ps at ff, both in the falling delay of ``gbhv__inv_1`` at 3 ns and 0.2 pF (0.4% of 2.74 ns and 0.3% of 1.75 ns). Counting only entries of at least a tenth of their table's largest value, no entry moved by more than 2.0%.
 
-The run fails, naming the cell, the corner and the point, when ngspice exits with an error or prints one, when a measure fails, is missing or cannot be read, when an output has not settled within 2% of its rail before the next edge, or when a delay table does not grow with load at every slew. One ngspice process runs per worker, with one thread, and there are as many workers as cores the process may use (``--jobs`` sets another number).
+Solver settings
+---------------
+
+Each deck sets ``.option klu pivrel=0.1 trtol=0.003`` and runs every transient with ``tran 1p STOP 0 200p``. KLU keeps the pivots it chose with its pivot threshold, 0.001 by default. On the extracted wiring, whose resistors range from 0.3 ohm to 2 Mohm, plain Newton and gmin stepping then fail at the operating point and ngspice falls back to source stepping. With a threshold of 0.1 the operating point converges directly. A truncation-error tolerance of 0.003 with a 200 ps step limit replaces the fixed 10 ps step limit that the decks had up to commit 4878932. The longest transient of each of the 12 decks then takes 610 to 907 time points (907 for ``gbhv__clkbuf_16`` at ff), where the fixed step needed at least 1,810 to 3,810 for the transients of ``gbhv__clkbuf_16`` (their 18.1 to 38.1 ns divided by 10 ps). The counts come from copies of the decks of commit d5d2ab1 that printed ``length(time)`` after each transient, which are not kept.
+
+Every run is bounded by counts, never by seconds. ngspice's own limits bound each operating point (100 Newton iterations, then gmin and source stepping in a fixed number of steps) and each time point (10 iterations, after which the step is cut until it reaches its floor and ngspice stops with ``Timestep too small``). The deck adds ``stop after 20000`` before the first analysis, which halts any transient after 20,000 time points. The run then fails with ``ran past its limit of 20000 time points``, naming the slew. An operating point that needed gmin or source stepping is not an error, but ``make char`` prints a ``note`` line for it with its phase (leakage or the slew), and ``result.json`` lists it under ``stepped``. None of the 12 runs of ``make char`` at commit d5d2ab1 needed it.
+
+The new settings moved every Liberty value by less than 0.6 ps in a delay, 1.7 ps in a transition, 2.6 fJ (1.3%) in an internal energy, 0.02 fF in a pin capacitance and 0.004 pW in a leakage state. These are the largest changes over all cells and corners, against the Liberty committed at commit 4878932, from the last table below. Each row of the tables gives the largest change of one kind of figure in one cell:
+
+.. include:: liberty_shift.inc
+
+The old Liberty was taken from git into ``build/lib_4878932`` (``git show 4878932:lib/FILE``), and ``lib`` holds the Liberty of commit d5d2ab1. The architecture's trial of the same settings on the committed ``gbhv__clkbuf_16`` deck at tt gave every delay within 0.3 ps and every transition within 1.1 ps, and the whole library here stays within 0.6 and 1.7 ps. A tighter ``trtol`` was not tried, because these shifts are a few tenths of a percent of each figure and well inside the 5% or 2 ps that sign-off's arcs check allows.
+
+Failures
+--------
+
+The run fails, naming the cell, the corner and the point, when ngspice exits with an error or prints one, when a measure fails, is missing or cannot be read, when a transient runs past its 20,000 time points, when an output has not settled within 2% of its rail before the next edge, or when a delay table does not grow with load at every slew. One ngspice process runs per worker, with one thread, and there are as many workers as cores the process may use (``--jobs`` sets another number). The runs with the largest netlists start first, so that no long run is left to the end alone.
 
 Run time
 --------
 
-``make char`` prints the time of each run, and ``build/char/CORNER/CELL/result.json`` keeps it. These times come from ``.ci/run`` on fresh clones pinned to two cores, so two ngspice runs shared them. The first figure of each row is commit 0f3734c, with C-only netlists, and the second is commit 123c799, with rc netlists and the KLU solver. These two runs were made side by side on the same machine, each on two cores of its own. The third is commit ed59a80, which added ``gbhv__clkbuf_16`` and trimmed both clock buffers, from a later run on two cores:
+``make char`` prints the time of each run, and ``build/char/CORNER/CELL/result.json`` keeps it. The times below come from ``.ci/run`` on fresh clones of commits 4878932 and f4c5b80, each pinned to two cores of its own (``taskset -c 0,1`` and ``taskset -c 2,3``) and started 45 s apart, so two ngspice runs shared each pair of cores. The older commit has the decks with a fixed 10 ps step limit, and the newer one the settings of *Solver settings* and the largest netlists first:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - cell
+     - tt_025C_3v30 (s)
+     - ss_100C_3v00 (s)
+     - ff_n40C_3v60 (s)
+   * - ``gbhv__inv_1``
+     - 16.3 to 12.4
+     - 16.2 to 12.8
+     - 13.8 to 10.3
+   * - ``gbhv__inv_4``
+     - 35.8 to 19.8
+     - 42.8 to 18.7
+     - 27.3 to 18.3
+   * - ``gbhv__clkbuf_8``
+     - 150.3 to 64.1
+     - 131.3 to 60.7
+     - 119.5 to 64.5
+   * - ``gbhv__clkbuf_16``
+     - 319.5 to 141.0
+     - 308.1 to 136.4
+     - 303.1 to 148.3
+
+The whole characterisation took 821 s and 354 s. The runs of f4c5b80 took 707 s in sum, so its two workers ended within a second of an even split.
+
+The figures of earlier commits follow, from ``.ci/run`` on fresh clones pinned to two cores in the same way. The first figure of each row is commit 0f3734c, with C-only netlists, and the second is commit 123c799, with rc netlists and the KLU solver. These two runs were made side by side on the same machine, each on two cores of its own. The third is commit ed59a80, which added ``gbhv__clkbuf_16`` and trimmed both clock buffers, from a later run on two cores:
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13), row 29 from the cells' wiring resistance (issue 14), and rows 30 to 32 from the clock buffers' extracted path, its mismatch and the wiring of clkbuf_16 (issue 15). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
+This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13), row 29 from the cells' wiring resistance (issue 14), rows 30 to 32 from the clock buffers' extracted path, its mismatch and the wiring of clkbuf_16 (issue 15), and rows 33 to 36 from the review of the last leaf cells in *Design review of the architecture* (its rows 25 and 26) and the repair issue that followed (issue 22). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,26 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - low
      - None yet. Any change to the layout of clkbuf_16 needs the trim on the extracted path again, so it is left for a later issue. The Liberty is characterised on the rc netlist, so its figures include the loss.
      - ``make wiring``, which CI does not run. The miss is listed in doc/characterisation.rst.
+   * - 33
+     - The CI budget's measured column left out that the faults took 435 s on a loaded two-core run, and no issue owned the characterisation speed-up although characterisation, at 676 s on two cores at commit 4878932, was past its 10-minute line. Scaled by extracted devices, the five cells still to come would take it to 17 to 19 minutes. Its decks stepped at most 10 ps through every hold, and the ``gbhv__clkbuf_16`` deck at tt took about 280 s on one thread. The extracted path of the sizing study took 273 s a run, and every one of its operating points fell back to source stepping without any runner saying so.
+     - medium
+     - The characteriser's decks, the sizing bench and the mismatch runner use KLU with ``pivrel=0.1`` and ``trtol=0.003`` and a 200 ps step limit, and the path bench measures the first period of an 8 ns run. Every runner prints a note for an operating point that needed gmin or source stepping. The characteriser starts the largest netlists first. Every Liberty value moved by at most 0.6 ps in a delay, 1.7 ps in a transition and 1.3% in an energy, and every figure of the path bench by at most 0.09 ps. The path bench takes 53 s a run against 273 s, side by side on one thread each.
+     - The characterisation time that ``.ci/run`` prints, 354 s on two cores at commit f4c5b80 against 821 s for commit 4878932 side by side (doc/characterisation.rst, *Run time*), and signoff's arcs check on the Liberty made with the new settings. The shift tables come from ``char/lib_shift.py`` (doc/characterisation.rst, *Solver settings*) and the path figures from ``benches/sizing/sizing.py --extracted`` (doc/sizing.rst, *Bench time*). The stepping notes are tested in tests/char/test_characterise.py and tests/sizing/test_run_limits.py, on lines that ngspice 45 printed for the extracted path.
+   * - 34
+     - The path bench stops at 8 ns. A tree of 64 or 128 outputs at about 1.6 ns of insertion delay at ss ends its last output edge near 7.5 ns, 0.5 ns short of the 1 ns to spare, and 35 runs of a tree four to eight times larger take about 48 to 92 minutes on two cores.
+     - medium, next release
+     - The macro's stop time follows its tree plan: 5.67 ns, plus the insertion estimate at ss, plus the slowest output edge as a full ramp, plus 1 ns. The plan test prints it for 16, 64 and 128 outputs with the projected CI minutes of 35 runs at 53 s for each 984 devices and 8 ns. For 16 outputs it gives 1.240 ns of insertion, a stop of 8.21 ns and 15.9 minutes, for 64 outputs 1.614 ns, 8.58 ns and 66.7 minutes, and for 128 outputs 1.766 ns, 8.74 ns and 135.5 minutes, without trunk wires. The estimate for 16 outputs lies 2.0% above the insertion that the path bench measures at ss (1215.9 ps, the mean of 1217.8 and 1214.0 ps). How the 35 runs of a larger tree fit CI is decided with the release that adds it, and both larger trees are past the 1500 ps of the 16-output specification.
+     - ``PlanEstimate.PrintsEachSize`` in tests/unit/plan_test.cpp (``make unit``), whose checks of fan-out, stage count and trunk length are tested on hand-built plans with a ninth input, an extra stage and a moved tile. Open for the larger trees.
+   * - 35
+     - A draw of 50 changed guards in char/wiring.py, char/gate_rc.py, char/netcheck.py, benches/sizing/mismatch.py and benches/sizing/sizing.py (seed 20261222) left six alive: a result with two ``cell_rise`` values, a delay of zero, the exit code of ``gate_rc.py merge``, 30 samples when ``--samples`` is left out, the widths of the device-current deck and a pFET line without ``l=``. Probes made while their cases were written found two more. The sizing runner kept the last of two device lines of one kind on one gate and dropped the first, and the Liberty reader read ``0.004_000``, ``nan`` and ``inf`` as numbers, because Python's ``float`` takes them.
+     - low
+     - A pytest case for each of the six, each run against a copy of its script with the guard changed (13 changes in all), where it failed. The sizing runner refuses a second device line of one kind on a gate, and the Liberty reader takes only plain decimal numbers.
+     - ``test_unreadable_result_fails[two values]``, ``test_zero_delay_fails`` and ``test_delay_just_above_zero_passes`` in tests/char/test_wiring.py, ``test_merge_command_writes_the_netlist`` in tests/char/test_gate_rc.py, ``test_default_is_thirty_samples`` in tests/sizing/test_mismatch.py, ``test_device_currents_use_the_default_widths`` and ``test_bad_schematic_fails`` in tests/sizing/test_sizing.py, and ``test_underscore_in_a_number_fails`` with the nan and inf cases in tests/char/test_lib_shift.py.
+   * - 36
+     - The characteriser failed a run after 1800 s, a limit in seconds that moves with the machine's load, and the sizing and mismatch runners had no limit at all.
+     - low
+     - Every ngspice run of the project is bounded by counts: ngspice's own iteration limits at each operating point and time point, and ``stop after 20000`` before each transient, which is at least 22 times the time points of the longest transient of any deck of the library (907) or of the path at tt and ss (594). A run that meets it fails with ``ran past its limit of 20000 time points``.
+     - tests/char/test_characterise.py (``time_point_budget``) and tests/sizing/test_run_limits.py, which also run ngspice 45 on a small RC deck with a budget below and above its needs.
 
 The split-transistor fault is a fault of the specification rather than a review case. The patch tests/faults/split_hv_transistor.patch moves the thick-oxide edge across the nFET gate of gbhv__inv_1, so part of the device extracts as a thin-oxide transistor, and lvs must fail on it.
 

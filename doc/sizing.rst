@@ -25,7 +25,7 @@ The bench ``benches/sizing/clkfan_16.spice`` holds the whole tree of the macro, 
      - 16 ``gbhv__clkbuf_16``
      - 100 fF on each output
 
-An ideal source drives ``CLK`` at 100 MHz and 50% duty, with 333 ps edges from 0 to 100% (200 ps from 20 to 80%). The transient starts from the DC operating point, runs to 17.5 ns with a 5 ps step limit, and every figure is measured on the second period, from the rising edge at 10.5 ns and the falling edge that follows. Each run uses one ngspice thread and the kit's ngspice settings (``set ngbehavior=hsa`` and ``set ng_nomodcheck`` in the ``.spiceinit`` of its run folder). The kit's combined library is selected with ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` and the process name of the corner. The deck selects ngspice's KLU solver (``.option klu``). On the extracted path of the schematic optimum at tt it gave the same DCD (-12.308 ps) and mean delays (897.29 and 884.98 ps) as the default solver, in 410 s against 753 s, with both runs side by side on a loaded machine. On schematics the rows ``chosen`` and ``fitted_8`` below came out the same to the printed 0.1 ps with KLU.
+An ideal source drives ``CLK`` at 100 MHz and 50% duty, with 333 ps edges from 0 to 100% (200 ps from 20 to 80%). The transient starts from the DC operating point and runs to 8 ns, and every figure is measured on the first period, from the rising edge at 0.67 ns and the falling edge at 5.67 ns. At ss the last output edge ends at about 7.03 ns (5.67 ns, a mean falling delay of 1214 ps and half of a 304 ps edge), so 8 ns leaves 0.97 ns. The deck selects ngspice's KLU solver with a pivot threshold of 0.1 and a truncation-error tolerance of 0.003, with a step limit of 200 ps (``.option klu pivrel=0.1 trtol=0.003`` and ``.tran 5p 8n 0 200p``), and ``stop after 20000`` halts a transient past 20,000 time points. Each run uses one ngspice thread and the kit's ngspice settings (``set ngbehavior=hsa`` and ``set ng_nomodcheck`` in the ``.spiceinit`` of its run folder). The kit's combined library is selected with ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` and the process name of the corner. Up to commit 4878932 the bench ran to 17.5 ns with a 5 ps step limit and KLU's default pivot threshold and measured the second period. The figures of this document that name an earlier commit come from that bench, and the section *Bench time* shows how far the change moved them.
 
 Each cell copy is its own X line, because ngspice scales an X line's m wrongly when the subcircuit holds kit devices. Besides the figures below, the bench measures when the trunk and branch nets cross 50% and the delay of each buffer from its own input, for the stage sum in the section *Stage by stage*.
 
@@ -134,7 +134,7 @@ You run the sweep from the top of the repository:
 
 With ``--extracted`` every candidate runs on rc-extracted layouts, in ``build/sizing/extracted/``. The row ``chosen`` takes the netlists of ``make extract`` from ``build/extracted``. Any other row is drawn by the generator's chain command (``build/gen/gridbuffer chain OUT NAME X FINGERS:NWIDTH:PWIDTH ...``, widths in nm) and extracted by ``signoff extract`` with ``benches/sizing/extract.toml``, which checks each layout against the schematic written for the row before it writes the netlist. The layouts, logs and netlists of a row are kept in its run folder.
 
-Every run has its own folder ``build/sizing/CANDIDATE/CORNER/`` with the deck, the ngspice log and the command line. The tables are printed and written to ``build/sizing/summary.txt``, and the figures to ``build/sizing/results.json``. The run fails, naming the candidate and the corner, when ngspice exits with an error or prints one, when a measurement fails, is missing, repeated or unreadable, when the bench stops before its end, or when an output's stage sum and its DCD differ by more than 1 ps. An extracted run also fails when the generator or ``signoff extract`` fails or writes no netlist. It also fails on a sizing outside the limits and on a missing ngspice or kit. The tests of the runner are run with ``"$PYTHON_EXE" -m pytest tests/sizing`` and use the inputs in ``tests/cases/sizing/`` and ``tests/cases/mismatch/``.
+Every run has its own folder ``build/sizing/CANDIDATE/CORNER/`` with the deck, the ngspice log and the command line. The tables are printed and written to ``build/sizing/summary.txt``, and the figures to ``build/sizing/results.json``. The run fails, naming the candidate and the corner, when ngspice exits with an error or prints one, when a measurement fails, is missing, repeated or unreadable, when the transient runs past its 20,000 time points, when the bench stops before its end, or when an output's stage sum and its DCD differ by more than 1 ps. An operating point that needed gmin or source stepping does not fail the run, but the runner prints a ``note:`` line for it. An extracted run also fails when the generator or ``signoff extract`` fails or writes no netlist. It also fails on a sizing outside the limits and on a missing ngspice or kit. The tests of the runner are run with ``"$PYTHON_EXE" -m pytest tests/sizing`` and use the inputs in ``tests/cases/sizing/`` and ``tests/cases/mismatch/``.
 
 A schematic run takes about 10 to 15 s, most of it to read the model library. The schematic runs named in this document up to commit 32a3d5f were pinned to two cores with ``taskset -c 2,3``. On them the full sweep of 9 candidates at 5 corners took 299 s with ``--jobs 2``, and the chosen sizing alone took 74 s, both including the device currents. The times with ``--jobs 3`` were not measured with the kit's settings. The runs of the trim shared eight cores with other work, and the section *Bench time* gives the time of one extracted run.
 
@@ -621,10 +621,9 @@ The trimmed path was run 30 times at tt with the kit's mismatch (the section ``t
 
 .. code-block:: sh
 
-   "$PYTHON_EXE" benches/sizing/mismatch.py --netlists build/sizing/extracted/trim_3/extracted \
-       --samples 30 --jobs 5 --build build/sizing/mismatch_trim_3
+   "$PYTHON_EXE" benches/sizing/mismatch.py --netlists build/extracted --jobs 6
 
-The netlists named there are byte for byte those of ``make extract`` in ``build/extracted``. Each sample gives four figures:
+Without ``--samples`` the runner runs 30 samples. Each sample gives four figures:
 
 .. list-table::
    :header-rows: 1
@@ -641,7 +640,7 @@ The netlists named there are byte for byte those of ``make extract`` in ``build/
    * - insertion delay
      - mean of the rising and falling insertion delays, each the mean of the 16 outputs
 
-These are the figures of the run above, in ps, with sigma as the sample standard deviation (ddof = 1):
+These are the figures of that command with the bench of commit d5d2ab1, in ps, with sigma as the sample standard deviation (ddof = 1). The run of commit ed59a80, on the same netlists with the bench before its solver settings changed, gave the same figures to 0.01 ps:
 
 .. list-table::
    :header-rows: 1
@@ -652,7 +651,7 @@ These are the figures of the run above, in ps, with sigma as the sample standard
      - sigma
      - worst sample
    * - DCD
-     - -5.07
+     - -5.08
      - 4.48
      - -11.14 (sample 9)
    * - output skew
@@ -662,7 +661,7 @@ These are the figures of the run above, in ps, with sigma as the sample standard
    * - branch skew
      - 2.39
      - 0.74
-     - 3.79 (sample 28)
+     - 3.80 (sample 28)
    * - insertion delay
      - 887.56
      - 0.89
@@ -675,9 +674,60 @@ The path has no wires between its cells, so all of its skew comes from mismatch.
 Bench time
 ----------
 
-One run of the extracted path at a corner takes about 300 s on one thread, and one mismatch sample takes the same. A schematic run takes 10 to 25 s. These runs decide how the macro's benches must be set up to fit the CI budget.
+One run of the extracted path at a corner takes about 55 s on one thread, and one mismatch sample takes the same. A schematic run takes 10 to 25 s. These runs decide how the macro's benches must be set up to fit the CI budget.
 
-The variants below were run at tt on the extracted netlists of the schematic optimum, one thread each, with a copy of the bench whose solver, step, window or analysis was edited for each variant. The copy and the scripts that edited it are not kept in the repository. Other runs kept the eight-core machine at a load of 3 to 10, and the same run took 133 to 177 s at different loads, so the times are good to about 20%. The shifts are against the reference, in ps.
+The bench of commit 4878932 took 273 s at tt and that of commit d5d2ab1 took 53 s, both run with ``sizing.py --extracted --only chosen --corners tt_025C_3v30 --jobs 1`` at the same time, each on one thread, on the trimmed netlists of ``make extract``. Three settings changed: KLU's pivot threshold (``pivrel=0.1``), so the operating point converges without source stepping, a step set by truncation error up to 200 ps (``trtol=0.003``) in place of a fixed 5 ps limit, and a window of 8 ns with the figures taken on the first period in place of 17.5 ns and the second. The operating point of the extracted path took 122 s with the default threshold and 17 s with 0.1, measured as runs of 0.05 ns, one after the other on the loaded machine. The tree now takes 565 time points at tt and 594 at ss, counted with a copy of the deck that printed ``length(time)``, against 3,532 before. The table below gives each corner's figures with both benches, from ``sizing.py --extracted --only chosen --jobs 5`` on each commit, run one after the other on the loaded eight-core machine (times in s, figures in ps, each shift the new value less the old):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 14 14 14 12
+
+   * - corner
+     - DCD
+     - delay, rise
+     - delay, fall
+     - transition, rise
+     - transition, fall
+     - run time
+   * - tt_025C_3v30
+     - -2.146 to -2.151
+     - +0.007
+     - +0.001
+     - +0.049
+     - +0.039
+     - 301 to 77
+   * - ss_100C_3v00
+     - -3.724 to -3.753
+     - +0.061
+     - +0.032
+     - +0.020
+     - +0.081
+     - 306 to 79
+   * - ff_n40C_3v60
+     - 4.160 to 4.176
+     - -0.053
+     - -0.037
+     - +0.006
+     - -0.047
+     - 272 to 83
+   * - sf_025C_3v30
+     - -3.248 to -3.239
+     - +0.002
+     - +0.010
+     - +0.090
+     - -0.039
+     - 264 to 80
+   * - fs_025C_3v30
+     - -1.024 to -1.037
+     - +0.013
+     - +0.000
+     - +0.065
+     - +0.070
+     - 364 to 82
+
+No figure moved by more than 0.09 ps, in line with the architecture's side-by-side trial of the same settings (0.081 ps over 131 figures). The 30 mismatch samples gave the same statistics to 0.01 ps (section *Mismatch*).
+
+The variants below were run at tt on the extracted netlists of the schematic optimum, one thread each, with a copy of the bench of commit 4878932 whose solver, step, window or analysis was edited for each variant. The copy and the scripts that edited it are not kept in the repository. Other runs kept the eight-core machine at a load of 3 to 10, and the same run took 133 to 177 s at different loads, so the times are good to about 20%. The shifts are against the reference, in ps.
 
 .. list-table::
    :header-rows: 1
@@ -762,9 +812,9 @@ The variants below were run at tt on the extracted netlists of the schematic opt
      -
      -
 
-The time is the number of Newton iterations times the cost of one. At 5 ps every run is held to the step limit, so the window divided by the step sets the number of time points. An iteration costs 78 ms with the default solver and 19 ms with KLU, but KLU needs more iterations for each point (3.1 against 2.3 at 5 ps, and 17 to 32 at 10 ps, with rejected steps). Every KLU run's operating point failed plain Newton and gmin stepping and converged by source stepping, which costs about 75 s, and the runner does not report this. Reading the model library takes 8 to 9 s of the 13 to 15 s before the transient. The mismatch section costs nothing measurable: a sample with ``tt_mm`` took 731 s with the default solver and 316 s with KLU, against 644 and 305 s at ``tt``, with the same settings.
+The time is the number of Newton iterations times the cost of one. At 5 ps every run is held to the step limit, so the window divided by the step sets the number of time points. An iteration costs 78 ms with the default solver and 19 ms with KLU, but KLU needs more iterations for each point (3.1 against 2.3 at 5 ps, and 17 to 32 at 10 ps, with rejected steps). Every KLU run's operating point failed plain Newton and gmin stepping and converged by source stepping, which cost about 75 s. The runner did not report this then, and since commit d5d2ab1 it prints a note for every stepped operating point. Reading the model library takes 8 to 9 s of the 13 to 15 s before the transient. The mismatch section costs nothing measurable: a sample with ``tt_mm`` took 731 s with the default solver and 316 s with KLU, against 644 and 305 s at ``tt``, with the same settings.
 
-The first period after the operating point gave the same figures as the second to 0.001 ps, because the tree settles well within each half period. For the macro's benches, the first period with a 10 ps step and the default solver (``.tran 10p 7.5n``, measures at ``RISE=1`` and ``FALL=1``) takes about 145 s and moves the DCD by 0.03 ps, the mean delays by 0.2 ps and the skews of a mismatch sample by 0.04 ps at most. A 20 ps step moves the delays by 1 ps and saves only another 10%. KLU should be kept to a 5 ps step.
+The first period after the operating point gave the same figures as the second to 0.001 ps, because the tree settles well within each half period. For the macro's benches, the first period with a 10 ps step and the default solver (``.tran 10p 7.5n``, measures at ``RISE=1`` and ``FALL=1``) takes about 145 s and moves the DCD by 0.03 ps, the mean delays by 0.2 ps and the skews of a mismatch sample by 0.04 ps at most. A 20 ps step moves the delays by 1 ps and saves only another 10%. With KLU's default pivot threshold, a fixed step of 10 ps cost more than one of 5 ps, because of rejected steps. The settings of commit d5d2ab1 above replace all of these variants.
 
 The runs of this document took these times, each on one thread with other runs beside it:
 
@@ -775,16 +825,22 @@ The runs of this document took these times, each on one thread with other runs b
    * - run
      - time per run (s)
      - runs at a time
-   * - extracted path, one corner, ``trim_3``
+   * - extracted path, one corner, ``chosen``, bench of d5d2ab1
+     - 77 to 83
+     - 5
+   * - mismatch sample of ``chosen``, bench of d5d2ab1
+     - 51 to 72, 57 on average
+     - 6
+   * - extracted path, one corner, ``trim_3``, bench of 1c29c54
      - 316 to 415
      - 5
-   * - extracted path, one corner, ``trim_2``
+   * - extracted path, one corner, ``trim_2``, bench of 1c29c54
      - 201 to 273
      - 5
-   * - mismatch sample of ``trim_3``
+   * - mismatch sample of ``trim_3``, bench of ed59a80
      - 192 to 505, 281 on average
      - 5
-   * - mismatch sample of the schematic optimum
+   * - mismatch sample of the schematic optimum, bench of ed59a80
      - 240 to 474, 329 on average
      - 3
    * - schematic path, one corner

@@ -167,14 +167,18 @@ def values_text(values):
     return ", ".join(f"{value:g}" for value in values)
 
 
+def same_names(reference, other, paths, prefix, what):
+    """Fail on a name that only one of the two sets holds, naming the file that lacks it."""
+    for mine, theirs, lacking, having in ((reference, other, paths[1], paths[0]),
+                                          (other, reference, paths[0], paths[1])):
+        for name in mine:
+            if name not in theirs:
+                raise ShiftError(f"{lacking}: {prefix}{name}{what} is missing, {having} has it")
+
+
 def cell_shift(cell, kind, reference, other, paths):
     """Largest change and largest relative change of one kind over a cell's tables."""
-    for label in reference:
-        if label not in other:
-            raise ShiftError(f"{paths[1]}: {cell}: {label} is missing, {paths[0]} has it")
-    for label in other:
-        if label not in reference:
-            raise ShiftError(f"{paths[0]}: {cell}: {label} is missing, {paths[1]} has it")
+    same_names(reference, other, paths, f"{cell}: ", "")
     if not reference:
         raise ShiftError(f"{paths[0]}: {cell}: no {kind} to compare")
 
@@ -198,12 +202,7 @@ def compare(reference_path, other_path, corner):
     """Rows of (cell, kind, change, relative) of one corner, cells in the reference's order."""
     paths = (reference_path, other_path)
     reference, other = read(reference_path, corner), read(other_path, corner)
-    for cell in reference:
-        if cell not in other:
-            raise ShiftError(f"{other_path}: {cell}: the cell is missing, {reference_path} has it")
-    for cell in other:
-        if cell not in reference:
-            raise ShiftError(f"{reference_path}: {cell}: the cell is missing, {other_path} has it")
+    same_names(reference, other, paths, "", ": the cell")
 
     rows = []
     for cell, figures in reference.items():

@@ -63,8 +63,8 @@ Cload14 out14 VGND 100f
 Cload15 out15 VGND 100f
 
 * Start from the operating point and measure the first period. KLU needs a pivot threshold
-* of 0.1 on the extracted wiring, or its operating point falls back to source stepping, and a
-* step set by truncation error costs a fifth of a fixed 5 ps one at the same crossings.
+* of 0.1 on the extracted wiring, or its operating point falls back to source stepping. A step
+* set by truncation error gives the crossings of a fixed 5 ps step in far fewer time points.
 .option klu pivrel=0.1 trtol=0.003
 .tran 5p 8n 0 200p
 

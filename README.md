@@ -68,9 +68,9 @@ The files `signoff/gbhv.limits.toml` and `signoff/clkfan.limits.toml` are the lo
 
 | path | contents |
 |---|---|
-| src/ | the generator: geometry, SKY130 layers, rules and Magic types, cell builders, GDS, .mag, LEF and manifest writers |
+| src/ | the generator: geometry, SKY130 layers, rules and Magic types, cell builders, the macro's tree plan, GDS, .mag, LEF and manifest writers |
 | cells/ | hand-written schematics |
-| char/ | the extracted-netlist check, the characteriser, the Liberty and Verilog writers, and the wiring study |
+| char/ | the extracted-netlist check, the characteriser, the Liberty and Verilog writers, the wiring study and the Liberty shift study |
 | benches/sizing/ | the five-corner distortion study of the clock buffers, on schematics and extracted layouts, and their mismatch runs |
 | platform/ | the OpenROAD-flow-scripts platform gbhv and the script that assembles it |
 | blocks/ | the routed block fanout (netlist and pin places from `write_sources.py`, constraints, flow settings) and the instance and tap check |

@@ -46,6 +46,33 @@ int addDriver(Plan& plan, const std::string& name, const std::string& cell, int 
     return int(plan.drivers.size()) - 1;
 }
 
+// A figure of each item, with the first item of the largest and of the smallest
+struct Extremes {
+    std::vector<Coord> values;
+    int longest = -1;
+    int shortest = -1;
+};
+
+// Measure every item; one whose figure cannot be taken adds its fault and is left out
+template <typename Measure>
+Extremes extremes(int count, Measure measure, std::vector<std::string>& faults) {
+    Extremes found;
+    found.values.assign(count, 0);
+    for (int item = 0; item < count; ++item) {
+        try {
+            found.values[item] = measure(item);
+        } catch (const std::invalid_argument& error) {
+            faults.push_back(error.what());
+            continue;
+        }
+        if (found.longest < 0 || found.values[item] > found.values[found.longest])
+            found.longest = item;
+        if (found.shortest < 0 || found.values[item] < found.values[found.shortest])
+            found.shortest = item;
+    }
+    return found;
+}
+
 std::string where(Coord y, Coord pitch) {
     return formatPitches(y, pitch) + " pitches";
 }
@@ -239,25 +266,14 @@ std::vector<std::string> checkStages(const Plan& plan) {
         faults.push_back("the plan has " + std::to_string(plan.finals.size()) +
                          " final drivers for " + std::to_string(plan.outputs) + " outputs");
 
-    // find the first longest and the first shortest path
-    int longest = -1;
-    int shortest = -1;
-    std::vector<size_t> stages(plan.finals.size(), 0);
-    for (int output = 0; output < int(plan.finals.size()); ++output) {
-        try {
-            stages[output] = pathTo(plan, output).size();
-        } catch (const std::invalid_argument& error) {
-            faults.push_back(error.what());
-            continue;
-        }
-        if (longest < 0 || stages[output] > stages[longest]) longest = output;
-        if (shortest < 0 || stages[output] < stages[shortest]) shortest = output;
-    }
-    if (longest >= 0 && stages[longest] != stages[shortest])
-        faults.push_back("output " + std::to_string(longest) + " passes " +
-                         std::to_string(stages[longest]) + " stages, output " +
-                         std::to_string(shortest) + " passes " +
-                         std::to_string(stages[shortest]));
+    const Extremes stages = extremes(
+        int(plan.finals.size()),
+        [&](int output) { return Coord(pathTo(plan, output).size()); }, faults);
+    if (stages.longest >= 0 && stages.values[stages.longest] != stages.values[stages.shortest])
+        faults.push_back("output " + std::to_string(stages.longest) + " passes " +
+                         std::to_string(stages.values[stages.longest]) + " stages, output " +
+                         std::to_string(stages.shortest) + " passes " +
+                         std::to_string(stages.values[stages.shortest]));
     return faults;
 }
 
@@ -267,25 +283,13 @@ std::vector<std::string> checkTrunk(const Plan& plan) {
         faults.push_back("the plan has " + std::to_string(plan.tiles.size()) + " tiles for " +
                          std::to_string(plan.outputs) + " outputs");
 
-    // find the first longest and the first shortest path
-    int longest = -1;
-    int shortest = -1;
-    std::vector<Coord> lengths(plan.tiles.size(), 0);
-    for (int tile = 0; tile < int(plan.tiles.size()); ++tile) {
-        try {
-            lengths[tile] = trunkLength(plan, tile);
-        } catch (const std::invalid_argument& error) {
-            faults.push_back(error.what());
-            continue;
-        }
-        if (longest < 0 || lengths[tile] > lengths[longest]) longest = tile;
-        if (shortest < 0 || lengths[tile] < lengths[shortest]) shortest = tile;
-    }
-    if (longest >= 0 && lengths[longest] != lengths[shortest])
-        faults.push_back("path to tile " + std::to_string(longest) + " is " +
-                         formatPitches(lengths[longest], plan.pitch) + " pitches long, to tile " +
-                         std::to_string(shortest) + " " +
-                         formatPitches(lengths[shortest], plan.pitch));
+    const Extremes lengths = extremes(
+        int(plan.tiles.size()), [&](int tile) { return trunkLength(plan, tile); }, faults);
+    if (lengths.longest >= 0 && lengths.values[lengths.longest] != lengths.values[lengths.shortest])
+        faults.push_back("path to tile " + std::to_string(lengths.longest) + " is " +
+                         formatPitches(lengths.values[lengths.longest], plan.pitch) +
+                         " pitches long, to tile " + std::to_string(lengths.shortest) + " " +
+                         formatPitches(lengths.values[lengths.shortest], plan.pitch));
     return faults;
 }
 

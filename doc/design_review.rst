@@ -180,8 +180,8 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
    * - 34
      - The path bench stops at 8 ns. A tree of 64 or 128 outputs at about 1.6 ns of insertion delay at ss ends its last output edge near 7.5 ns, 0.5 ns short of the 1 ns to spare, and 35 runs of a tree four to eight times larger take about 48 to 92 minutes on two cores.
      - medium, next release
-     - The macro's stop time follows its tree plan: 5.67 ns, plus the insertion estimate at ss, plus the slowest output edge as a full ramp, plus 1 ns. The plan test prints it for 16, 64 and 128 outputs with the projected CI minutes of 35 runs at 53 s for each 984 devices and 8 ns. For 16 outputs it gives 1.240 ns of insertion, a stop of 8.21 ns and 15.9 minutes, for 64 outputs 1.614 ns, 8.58 ns and 66.7 minutes, and for 128 outputs 1.766 ns, 8.74 ns and 135.5 minutes, without trunk wires. The estimate for 16 outputs lies 2.0% above the insertion that the path bench measures at ss (1215.9 ps, the mean of 1217.8 and 1214.0 ps). How the 35 runs of a larger tree fit CI is decided with the release that adds it, and both larger trees are past the 1500 ps of the 16-output specification.
-     - ``PlanEstimate.PrintsEachSize`` in tests/unit/plan_test.cpp (``make unit``), whose checks of fan-out, stage count and trunk length are tested on hand-built plans with a ninth input, an extra stage and a moved tile. Open for the larger trees.
+     - The macro's stop time follows its tree plan: 5.67 ns, plus the insertion estimate at ss, plus the slowest output edge as a full ramp, plus 1 ns. ``benches/tree_plan.py`` prints it for 16, 64 and 128 outputs, from the plans that ``gridbuffer plan N`` writes and the committed Liberty, with the projected CI minutes of 35 runs at 53 s for each 984 devices and 8 ns. For 16 outputs it gives 1.240 ns of insertion, a stop of 8.21 ns and 15.9 minutes, for 64 outputs 1.614 ns, 8.58 ns and 66.7 minutes, and for 128 outputs 1.766 ns, 8.74 ns and 135.5 minutes, without trunk wires. The estimate for 16 outputs lies 2.0% above the insertion that the path bench measures at ss (1215.9 ps, the mean of 1217.8 and 1214.0 ps). How the 35 runs of a larger tree fit CI is decided with the release that adds it, and both larger trees are past the 1500 ps of the 16-output specification.
+     - The ctest ``tree_estimate`` (``make unit``), which runs ``benches/tree_plan.py`` and whose figures are worked by hand on a linear Liberty in tests/sizing/test_tree_plan.py, and the plan's checks of fan-out, stage count and trunk length in tests/unit/plan_test.cpp, tested on hand-built plans with a ninth input, an extra stage and a moved tile. Open for the larger trees.
    * - 35
      - A draw of 50 changed guards in char/wiring.py, char/gate_rc.py, char/netcheck.py, benches/sizing/mismatch.py and benches/sizing/sizing.py (seed 20261222) left six alive: a result with two ``cell_rise`` values, a delay of zero, the exit code of ``gate_rc.py merge``, 30 samples when ``--samples`` is left out, the widths of the device-current deck and a pFET line without ``l=``. Probes made while their cases were written found two more. The sizing runner kept the last of two device lines of one kind on one gate and dropped the first, and the Liberty reader read ``0.004_000``, ``nan`` and ``inf`` as numbers, because Python's ``float`` takes them.
      - low

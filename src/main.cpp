@@ -1,6 +1,7 @@
 // gridbuffer command line
 #include "cells/library.hpp"
 #include "cells/row.hpp"
+#include "macro/plan.hpp"
 #include "writers/writers.hpp"
 
 #include <filesystem>
@@ -17,6 +18,7 @@ const char* kSite = "gbhv";
 int usage() {
     std::cerr << "usage: gridbuffer cells OUT [CELL ...]\n"
               << "       gridbuffer chain OUT NAME OUTPUT FINGERS:NWIDTH:PWIDTH ...\n"
+              << "       gridbuffer plan OUTPUTS\n"
               << "       gridbuffer list\n";
     return 2;
 }
@@ -74,6 +76,22 @@ int writeChain(const fs::path& out, const std::string& name, const std::string& 
     return 0;
 }
 
+// The macro's tree plan as JSON, after its checks
+int printPlan(const std::string& outputs) {
+    if (outputs.empty() || outputs.size() > 6 ||
+        outputs.find_first_not_of("0123456789") != std::string::npos)
+        throw std::invalid_argument("outputs " + outputs + " is no count");
+    const gb::macro::Plan plan = gb::macro::makePlan(std::stoi(outputs));
+
+    std::vector<std::string> faults = gb::macro::checkFanout(plan);
+    for (auto check : {gb::macro::checkStages, gb::macro::checkTrunk})
+        for (const std::string& fault : check(plan)) faults.push_back(fault);
+    for (const std::string& fault : faults) std::cerr << "gridbuffer: plan: " << fault << "\n";
+    if (!faults.empty()) return 1;
+    std::cout << gb::macro::planJson(plan);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -85,6 +103,7 @@ int main(int argc, char** argv) {
         }
         if (args.size() >= 2 && args[0] == "cells")
             return writeCells(args[1], std::vector<std::string>(args.begin() + 2, args.end()));
+        if (args.size() == 2 && args[0] == "plan") return printPlan(args[1]);
         if (args.size() >= 5 && args[0] == "chain")
             return writeChain(args[1], args[2], args[3],
                               std::vector<std::string>(args.begin() + 4, args.end()));

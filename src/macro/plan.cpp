@@ -241,6 +241,22 @@ std::string formatPitches(Coord length, Coord pitch) {
     return value;
 }
 
+std::string planJson(const Plan& plan) {
+    std::ostringstream text;
+    text << "{\"outputs\": " << plan.outputs << ",\n \"drivers\": [";
+    for (size_t index = 0; index < plan.drivers.size(); ++index) {
+        const Driver& driver = plan.drivers[index];
+        text << (index ? ",\n  " : "\n  ") << "{\"name\": \"" << driver.name
+             << "\", \"cell\": \"" << driver.cell << "\", \"copies\": " << driver.copies
+             << ", \"source\": " << driver.source << "}";
+    }
+    text << "],\n \"finals\": [";
+    for (size_t output = 0; output < plan.finals.size(); ++output)
+        text << (output ? ", " : "") << plan.finals[output];
+    text << "]}\n";
+    return text.str();
+}
+
 std::vector<std::string> checkFanout(const Plan& plan) {
     std::vector<std::string> faults;
     const int count = int(plan.drivers.size());

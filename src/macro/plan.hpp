@@ -89,6 +89,9 @@ Coord trunkLength(const Plan& plan, int tile);
 // A length in tile pitches, as the checks print it
 std::string formatPitches(Coord length, Coord pitch);
 
+// The drivers and the final driver of each output, as JSON for the estimate of the bench
+std::string planJson(const Plan& plan);
+
 // Checks: each returns its faults, none for a sound plan
 std::vector<std::string> checkFanout(const Plan& plan);
 std::vector<std::string> checkStages(const Plan& plan);

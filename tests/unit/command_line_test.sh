@@ -60,6 +60,22 @@ else
   [ ! -e "$work/offgrid" ] && pass "nothing written for a bad stage" || fail "wrote for a bad stage"
 fi
 
+# tree plan
+if "$generator" plan 16 > "$work/plan.json" 2> "$work/err"; then
+  grep -q '"finals": \[' "$work/plan.json" && grep -c '"cell": "gbhv__clkbuf_16"' "$work/plan.json" \
+    | grep -qx 16 && pass "plan of 16 outputs has 16 finals" || fail "plan text: $(head -3 "$work/plan.json")"
+else
+  fail "plan runs: $(cat "$work/err")"
+fi
+for count in 12 1x; do
+  if "$generator" plan "$count" > "$work/out" 2> "$work/err"; then
+    fail "plan of $count outputs accepted"
+  else
+    grep -q "$count" "$work/err" && pass "plan of $count outputs refused" \
+      || fail "plan $count message: $(cat "$work/err")"
+  fi
+done
+
 # no arguments
 if "$generator" > "$work/out" 2> "$work/err"; then
   fail "no arguments accepted"

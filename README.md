@@ -21,7 +21,7 @@ You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 k
 
     make            # install what is missing, build the generator, write the views under build/
     make test       # every test below, then signoff run signoff/gbhv.toml, then the pending list
-    make unit       # generator unit tests (ctest)
+    make unit       # generator unit tests (ctest), with the tree plan's estimates (benches/tree_plan.py)
     make pytest     # tests of the project's own checks and measurements
     make netcheck   # extracted netlists against the generator's device manifests
     make char       # characterise every cell at every corner in ngspice

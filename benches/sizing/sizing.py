@@ -21,6 +21,11 @@ import numpy as np
 
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent.parent
+
+# the characteriser's count limit and the ngspice messages it reads
+sys.path.insert(0, str(ROOT / "char"))
+from characterise import BUDGET_MET, STEPPING, TIME_POINTS  # noqa: E402
+
 TREE_DECK = BENCH / "clkfan_16.spice"
 CURRENT_DECK = BENCH / "device_current.spice"
 CANDIDATES = BENCH / "candidates.txt"
@@ -52,7 +57,6 @@ FIT_STEP = 0.05
 MOVE_LIMIT = FIT_STEP
 TILES = 4
 STAGE_SUM_TOLERANCE = 1.0  # ps
-TIME_POINTS = 20000
 SIMPLEX_PIVOTS = 1000
 GRID_WALK_STEPS = 200
 
@@ -245,8 +249,6 @@ def stepped(log):
     return [match.group(1).lower() for match in STEPPING.finditer(log)]
 
 
-STEPPING = re.compile(r"Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping", re.I)
-BUDGET_MET = re.compile(r"condition met: stop\s+after\s+\d+", re.I)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|failed!|simulation interrupted|aborted"
                         r"|timestep too small|could not find", re.IGNORECASE)
 VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")

@@ -4,8 +4,9 @@ BUILD := build
 GENERATOR := $(BUILD)/gen/gridbuffer
 PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps generator cells lef unit pytest extract netcheck char liberty verilog views \
-  roundtrip platform block blockcheck picture wiring test clean
+.PHONY: all deps generator cells macro macro-extract macro-netcheck markers lef unit pytest \
+  extract netcheck char liberty verilog views roundtrip platform block blockcheck picture \
+  macro-picture wiring test clean
 
 CORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
 TYPICAL := tt_025C_3v30
@@ -13,8 +14,12 @@ LIBRARY_CELLS = $$($(GENERATOR) list | tr ' ' '\n' | grep -vx gbhv__abut_array)
 PLATFORM_BUILD := $(BUILD)/platform/gbhv
 BLOCK_BUILD := $(BUILD)/block
 BLOCK_RESULTS := $(BLOCK_BUILD)/results/gbhv/fanout/base
+MACRO := gbhv__clkfan_16
+MACRO_OUTPUTS := 16
+MACRO_VIEWS := $(MACRO) $(MACRO)_halo $(MACRO)_cut
+MACRO_BUILD := $(BUILD)/macro
 
-all: deps cells char liberty verilog block
+all: deps cells char liberty verilog block macro-extract
 
 # install missing packages, the same script that CI runs
 deps:
@@ -36,8 +41,32 @@ generator:
 cells: generator
 	$(GENERATOR) cells $(BUILD)
 
+# the macro, its halo test cell and its cut view without the metal3 resistor bodies
+macro: generator
+	$(GENERATOR) macro $(BUILD) --outputs $(MACRO_OUTPUTS)
+
+# The macro's netlist with wiring resistance. Magic's resistance extraction stops with a
+# segmentation fault on the metal3 resistors, so the cut view's wiring is extracted and the
+# resistors of the C-only extraction of the whole layout are put back.
+macro-extract: macro
+	@echo "== macro-extract"; start=$$(date +%s); \
+	  signoff extract --out $(MACRO_BUILD)/signoff_cut --to $(MACRO_BUILD)/cut char/macro/cut.toml && \
+	  signoff extract --out $(MACRO_BUILD)/signoff_c --to $(MACRO_BUILD)/c_only char/macro/c_only.toml && \
+	  $(PYTHON) char/macro_rc.py --wiring $(MACRO_BUILD)/cut/$(MACRO)_cut.spice \
+	    --devices $(MACRO_BUILD)/c_only/$(MACRO).spice --manifest $(BUILD)/manifest/$(MACRO).json \
+	    --name $(MACRO) --out $(MACRO_BUILD)/$(MACRO).spice && \
+	  echo "== macro-extract took $$(($$(date +%s) - start)) s"
+
+# the macro's netlist against its manifest, resistors included
+macro-netcheck: macro-extract
+	$(PYTHON) char/netcheck.py --manifests $(BUILD)/manifest --netlists $(MACRO_BUILD) $(MACRO)
+
+# each metal3 resistor of the macro's netlist against the kit's sheet resistance
+markers: macro-extract
+	$(PYTHON) char/marker_check.py $(MACRO_BUILD)/$(MACRO).spice --expect 4
+
 # refresh the committed LEF from a new build
-lef: cells
+lef: cells macro
 	cp $(BUILD)/lef/*.lef lef/
 
 unit: generator
@@ -98,10 +127,14 @@ blockcheck:
 	    --lef $(PLATFORM_BUILD)/lef/gbhv_merged.lef --tap gbhv__tap_2 --fill gbhv__fill_1 && \
 	  echo "== blockcheck took $$(($$(date +%s) - start)) s"
 
-# refresh the picture of the routed block in doc/
+# refresh the pictures of the routed block and of the macro in doc/
 picture:
 	klayout -zz -rd gds=$(BLOCK_RESULTS)/6_final.gds -rd out=doc/fanout.png \
-	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r scripts/block_picture.py
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r scripts/layout_picture.py
+
+macro-picture: macro
+	klayout -zz -rd gds=$(BUILD)/gds/$(MACRO).gds -rd out=doc/clkfan_16.png \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r scripts/layout_picture.py
 
 # refresh the committed Liberty and Verilog from a new characterisation
 views: char liberty verilog
@@ -130,16 +163,20 @@ wiring: extract
 	  --pin-cap-from $(WIRING)/rc/$(TYPICAL)/gbhv__inv_4/result.json
 
 # .mag views read by Magic against the GDS
-roundtrip: cells
+roundtrip: cells macro
 	@echo "== roundtrip"; start=$$(date +%s); \
-	  $(PYTHON) tests/roundtrip/roundtrip.py --build $(BUILD) $$($(GENERATOR) list) && \
+	  $(PYTHON) tests/roundtrip/roundtrip.py --build $(BUILD) $$($(GENERATOR) list) $(MACRO_VIEWS) && \
 	  echo "== roundtrip took $$(($$(date +%s) - start)) s"
 
-test: all unit pytest roundtrip blockcheck
+test: all unit pytest roundtrip blockcheck macro-netcheck markers
 	@echo "== signoff run signoff/gbhv.toml"; start=$$(date +%s); \
-	  signoff run signoff/gbhv.toml; status=$$?; \
-	  echo "== signoff took $$(($$(date +%s) - start)) s"; \
-	  echo "== signoff/pending"; cat signoff/pending; exit $$status
+	  signoff run signoff/gbhv.toml; library=$$?; \
+	  echo "== signoff gbhv took $$(($$(date +%s) - start)) s"; \
+	  echo "== signoff run signoff/clkfan.toml"; start=$$(date +%s); \
+	  signoff run signoff/clkfan.toml; macro=$$?; \
+	  echo "== signoff clkfan took $$(($$(date +%s) - start)) s"; \
+	  echo "== signoff/pending"; cat signoff/pending; \
+	  [ $$library -eq 0 ] && [ $$macro -eq 0 ]
 
 clean:
 	rm -rf $(BUILD)

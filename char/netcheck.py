@@ -18,6 +18,10 @@ SIZE_TOLERANCE_UM = 1e-5
 DIODE_TOLERANCE = 0.01
 MOST_PIECES = 4
 
+# Take only the kit resistors that ngspice models as a plain R with w and l. res_generic_po
+# is left out because the kit's ngspice models make it a subcircuit, so it can never be an R line.
+KIT_RESISTORS = tuple(f"sky130_fd_pr__res_generic_{layer}" for layer in ("nd", "pd", "l1", "m1", "m2", "m3", "m4", "m5"))
+
 
 class Unreadable(Exception):
     """A file that cannot be judged at all."""
@@ -52,6 +56,20 @@ class Diode:
 
 
 @dataclass
+class Resistor:
+    name: str
+    model: str
+    nodes: tuple
+    width: float
+    length: float
+    count: int
+
+    def describe(self):
+        multiple = f" m={self.count}" if self.count > 1 else ""
+        return f"{self.name} ({self.model} w={self.width:g} l={self.length:g}{multiple})"
+
+
+@dataclass
 class Wire:
     """A resistor or capacitor of the extracted wiring; value is None when it cannot be read."""
     name: str
@@ -79,6 +97,10 @@ class Drawn:
 
 def plural(count, word):
     return f"{count} {word}" + ("" if count == 1 else "s")
+
+
+def resistor(model):
+    return model.lower() in KIT_RESISTORS
 
 
 def polarity(model):
@@ -112,7 +134,8 @@ def logical_lines(text):
 
 
 def read_netlist(path, cell):
-    """(ports, elements, wiring, faults) of the cell's .subckt. Elements are Mos and Diode records, wiring Wire records."""
+    """(ports, elements, wiring, faults) of the cell's .subckt. Elements are Mos, Diode and Resistor records, wiring
+    Wire records."""
     if not path.is_file():
         raise Unreadable(f"no netlist {path}")
     text = path.read_text(errors="replace")
@@ -160,6 +183,10 @@ def read_netlist(path, cell):
         names.add(words[0].lower())
         if letter == ".":
             faults.append(f"{where}: unexpected card inside .subckt {cell}: '{line[:60]}'")
+        elif letter == "r" and len(words) > 3 and number(words[3]) is None and model_line(words):
+            element = read_resistor(words, where, faults)
+            if element:
+                elements.append(element)
         elif letter in "rc":
             if len(words) < 3:
                 faults.append(f"{where}: cannot read '{line[:60]}'")
@@ -173,7 +200,14 @@ def read_netlist(path, cell):
     return ports, elements, wiring, faults
 
 
-def read_device(words, where, faults):
+def model_line(words):
+    """Whether an R line without a number for its value names a device. A bare word in place of the
+    value leaves the line as wiring with no value, which gate_rc reports for its own net."""
+    return resistor(words[3]) or any("=" in word for word in words[3:])
+
+
+def read_settings(words, where, faults):
+    """(positional words, parameter values) of an element line, or None after a fault."""
     fault_count = len(faults)
     positional = list(itertools.takewhile(lambda word: "=" not in word, words))
     settings = words[len(positional):]
@@ -188,12 +222,11 @@ def read_device(words, where, faults):
             faults.append(f"{where}: {words[0]} has {key}={value}, which is not a number")
     if len(faults) > fault_count:
         return None
-    if len(positional) < 3:
-        faults.append(f"{where}: {words[0]} has no terminals or no model")
-        return None
-    name, nodes, model = positional[0], positional[1:-1], positional[-1]
+    return positional, values
 
-    # take the multiplier
+
+def read_count(name, values, where, faults):
+    """The whole number of devices that m gives, or None after a fault."""
     count = values.get("m", 1.0)
     if count < 0.5 or abs(count - round(count)) > 1e-9:
         faults.append(f"{where}: {name} has m={count:g}, which is not a whole number of devices")
@@ -202,7 +235,48 @@ def read_device(words, where, faults):
         if key in values and values[key] != 1:
             faults.append(f"{where}: {name} has {key}={values[key]:g}, which this check cannot judge")
             return None
-    count = round(count)
+    return round(count)
+
+
+def read_resistor(words, where, faults):
+    settings = read_settings(words, where, faults)
+    if settings is None:
+        return None
+    positional, values = settings
+    name = words[0]
+    if len(positional) < 2 or not resistor(positional[-1]):
+        faults.append(f"{where}: {name} is neither wiring with a value nor a kit resistor: '{' '.join(words)[:80]}'")
+        return None
+    if len(positional) != 4:
+        faults.append(f"{where}: resistor {name} has {plural(len(positional) - 2, 'terminal')}, not 2")
+        return None
+    count = read_count(name, values, where, faults)
+    if count is None:
+        return None
+    missing = [key for key in ("w", "l") if key not in values]
+    if missing:
+        faults.append(f"{where}: resistor {name} has no {' or '.join(missing)}")
+        return None
+    if values["w"] <= 0 or values["l"] <= 0:
+        faults.append(f"{where}: resistor {name} has w={values['w']:g} l={values['l']:g}")
+        return None
+    return Resistor(name, positional[3].lower(), tuple(positional[1:3]), values["w"], values["l"], count)
+
+
+def read_device(words, where, faults):
+    settings = read_settings(words, where, faults)
+    if settings is None:
+        return None
+    positional, values = settings
+    if len(positional) < 3:
+        faults.append(f"{where}: {words[0]} has no terminals or no model")
+        return None
+    name, nodes, model = positional[0], positional[1:-1], positional[-1]
+
+    # take the multiplier
+    count = read_count(name, values, where, faults)
+    if count is None:
+        return None
 
     if "diode" in model.lower():
         if len(nodes) != 2:
@@ -234,7 +308,7 @@ def net_namer(ports, elements, wiring):
     """Map a node to its net. With wire resistance, signoff names a net's other pieces NET__PIECE."""
     spelled = {}
     for element in elements:
-        nodes = element.nodes if isinstance(element, Diode) else (element.drain, element.gate, element.source, element.bulk)
+        nodes = (element.drain, element.gate, element.source, element.bulk) if isinstance(element, Mos) else element.nodes
         spelled.update((node.lower(), node) for node in nodes)
     spelled.update((node.lower(), node) for wire in wiring for node in wire.ends)
     spelled.update((node.lower(), node) for node in ports)
@@ -279,7 +353,10 @@ def read_manifest(path, cell):
         if name in names:
             faults.append(f"manifest lists {name} twice")
         names.add(name)
-        keys = ("area_um2", "perimeter_um") if "diode" in kind else ("w_um", "l_um", "fingers")
+        if "diode" not in kind and not resistor(kind) and not polarity(kind):
+            faults.append(f"manifest {name} is {kind}, neither a transistor, a diode nor a kit resistor")
+            continue
+        keys = ("area_um2", "perimeter_um") if "diode" in kind else ("w_um", "l_um") if resistor(kind) else ("w_um", "l_um", "fingers")
         others = {"w_um", "l_um", "fingers", "area_um2", "perimeter_um"} - set(keys)
         lacking = [key for key in keys if key not in entry]
         if lacking:
@@ -294,8 +371,8 @@ def read_manifest(path, cell):
             continue
         if "diode" in kind:
             drawn.append(Drawn(name, kind, area=entry["area_um2"], perimeter=entry["perimeter_um"]))
-        elif not polarity(kind):
-            faults.append(f"manifest {name} is {kind}, neither a transistor nor a diode")
+        elif resistor(kind):
+            drawn.append(Drawn(name, kind, entry["w_um"], entry["l_um"]))
         elif not isinstance(entry["fingers"], int):
             faults.append(f"manifest {name} has fingers={entry['fingers']}, not a whole number")
         else:
@@ -440,6 +517,39 @@ def compare_diodes(drawn, found):
     return faults
 
 
+def compare_resistors(drawn, found):
+    faults = []
+    wanted = sorted(drawn, key=lambda unit: (unit.kind, unit.width, unit.length, unit.name))
+    units = sorted((unit for device in found for unit in [device] * device.count),
+                   key=lambda unit: (unit.model, unit.width, unit.length, unit.name))
+
+    # match resistors of the same kind, width and length
+    left = []
+    for unit in wanted:
+        match = next((index for index, other in enumerate(units) if other.model == unit.kind
+                      and same(other.width, unit.width) and same(other.length, unit.length)), None)
+        if match is None:
+            left.append(unit)
+        else:
+            units.pop(match)
+
+    # pair the rest by kind, then report what has no partner
+    for unit in left:
+        match = next((index for index, other in enumerate(units) if other.model == unit.kind), None)
+        if match is None:
+            faults.append(f"resistor {unit.describe()} is drawn, but it is missing from the netlist")
+        else:
+            faults.append(f"resistor {unit.describe()} is drawn, but the netlist has {units.pop(match).describe()} in its place")
+    extra = {}
+    for unit in units:
+        extra[unit.name] = extra.get(unit.name, 0) + 1
+    for device in sorted(found, key=lambda device: (device.model, device.width, device.length, device.name)):
+        if device.name in extra:
+            share = f" ({extra[device.name]} of its {device.count} units)" if device.count > 1 else ""
+            faults.append(f"resistor {device.describe()} is extracted, but not in the manifest{share}")
+    return faults
+
+
 def check_cell(cell, manifests, netlists):
     """(faults, summary) for one cell."""
     faults = []
@@ -456,14 +566,23 @@ def check_cell(cell, manifests, netlists):
     if faults:
         return faults, ""
 
-    # compare transistors and diodes apart
+    # compare transistors, diodes and resistors apart
     net = net_namer(ports, elements, wiring)
     transistors = [element for element in elements if isinstance(element, Mos)]
     diodes = [element for element in elements if isinstance(element, Diode)]
+    resistors = [element for element in elements if isinstance(element, Resistor)]
+    drawn_resistors = [device for device in drawn if resistor(device.kind)]
     faults += compare_mos([device for device in drawn if device.fingers], transistors, net)
-    faults += compare_diodes([device for device in drawn if not device.fingers], diodes)
-    units = sum(device.count for device in transistors)
-    return faults, f"{plural(units, 'transistor unit')} and {plural(sum(device.count for device in diodes), 'diode')} match the manifest"
+    faults += compare_diodes([device for device in drawn if "diode" in device.kind], diodes)
+    faults += compare_resistors(drawn_resistors, resistors)
+
+    # name resistors in the summary only where the cell has some
+    units = plural(sum(device.count for device in transistors), "transistor unit")
+    diode_count = plural(sum(device.count for device in diodes), "diode")
+    if resistors or drawn_resistors:
+        resistor_count = plural(sum(device.count for device in resistors), "resistor")
+        return faults, f"{units}, {diode_count} and {resistor_count} match the manifest"
+    return faults, f"{units} and {diode_count} match the manifest"
 
 
 def main(argv=None):

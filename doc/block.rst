@@ -58,7 +58,7 @@ The block fanout
 The picture shows the routed GDS with wells, diffusion, poly and the metal stack. The taps are the small squares at both ends of each row and in the staggered columns, the purple columns are the met4 straps, and the long met2 and met3 wires are the root and branch nets. It was drawn with ``make picture``, which runs::
 
     klayout -zz -rd gds=build/block/results/gbhv/fanout/base/6_final.gds -rd out=doc/fanout.png \
-      -rd lyp=$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp -r scripts/block_picture.py
+      -rd lyp=$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp -r scripts/layout_picture.py
 
 Run the block with::
 

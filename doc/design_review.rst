@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13), row 29 from the cells' wiring resistance (issue 14), rows 30 to 32 from the clock buffers' extracted path, its mismatch and the wiring of clkbuf_16 (issue 15), and rows 33 to 36 from the review of the last leaf cells in *Design review of the architecture* (its rows 25 and 26) and the repair issue that followed (issue 22). You can repeat the checks named here with ``signoff run signoff/gbhv.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
+This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13), row 29 from the cells' wiring resistance (issue 14), rows 30 to 32 from the clock buffers' extracted path, its mismatch and the wiring of clkbuf_16 (issue 15), rows 33 to 36 from the review of the last leaf cells in *Design review of the architecture* (its rows 25 and 26) and the repair issue that followed (issue 22), and rows 37 to 39 from the macro's layout (issue 16), row 37 being row 19 of *Design review of the architecture*. You can repeat the checks named here with ``signoff run signoff/gbhv.toml`` and, for the macro, ``signoff run signoff/clkfan.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
    * - 8
      - One root that drives all branch inputs gives 1.85 to 1.91 ns of insertion delay at ss for 128 outputs in a lumped probe, over the 1500 ps limit, for the larger trees of the next release.
      - medium
-     - No driver sees more than 8 inputs. A larger tree gets another buffered level, equal on all paths.
-     - Not built yet: a unit test of the generator's tree plan, with the macro.
+     - No driver sees more than 8 inputs. A larger tree gets another buffered level, equal on all paths. That tree still comes to about 1.6 ns at ss for 64 or 128 outputs (row 20 of *Design review of the architecture*), so a larger tree gets its own insertion row, and doc/macro.rst gives the estimate for each size.
+     - The plan's checks in tests/unit/plan_test.cpp (fan-out, stages and trunk length at 16, 64 and 128 outputs, each with a hand-built faulty plan that names the driver or path), the ctest ``tree_estimate``, which prints each plan's insertion estimate at ss, and the lengths of every output wire and trunk path as drawn in tests/unit/clkfan_test.cpp.
    * - 9
      - The corner table claimed high and low R and C wiring corners, but the kit's res and cap settings move only device-model parameters and leave extracted capacitors at nominal.
      - medium
@@ -61,12 +61,12 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - A C-only extraction, which the kit suggests for cells with diodes, leaves out the trunk's resistance, so the skew row cannot see it.
      - medium
      - The macro is extracted with "rc". If Magic fails on the diode, "c" is used, the fallback is written down, and an Elmore bound checked against one ngspice run covers the trunk.
-     - Not built yet: pex of the macro and the Elmore check, with the input diode and the benches.
+     - signoff's pex check of the macro on its netlist with wiring resistance (13,256 resistors), which ``make macro-extract`` builds because Magic fails on the metal3 resistors (row 38). Not built yet: the input diode, and the Elmore check if the diode forces "c".
    * - 11
      - The macro's rows 1 and 2 have n-wells on VPWRQ. When a VPWR row cell is placed against the macro at its tile edge, the two wells overlap by 0.38 um and join VPWR to VPWRQ without passing the star point. Any gap under 2.38 um also breaks the 2.0 um spacing between HV n-wells, and the macro is signed off alone, so no check reports it.
      - high
      - The macro's LEF boundary must lie at least 2.3 um outside its outermost n-wells on every side. DRC and LVS are run once with row cells placed against all four sides.
-     - Not built yet: the macro. The pending row gridbuffer:macro:gbhv__clkfan_16 stays open until then.
+     - drc and lvs of gbhv__clkfan_16_halo in signoff/clkfan.toml, the macro with row cells against all four sides, inv_1 level with the root tile's quiet rows, all on the macro's VPWR and VGND. The well clears the boundary by 2.69 um at the sides and 3.77 um at the ends (``ClkfanHalo.WellClearsTheBoundary`` in tests/unit/clkfan_test.cpp).
    * - 12
      - With hvntm bands that reach the VGND edge, two taps one site apart across a shared VGND rail leave band ends facing each other under 0.7 um apart. Drawn that way, gbhv__abut_array failed hvntm.2 at (9.84, 8.14), where the taps of rows 1 and 2 are one site apart, and hvntm.1 at (8.64, 16.28), where those of rows 3 and 4 are two sites apart.
      - high
@@ -192,6 +192,21 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - low
      - Every ngspice run of the project is bounded by counts: ngspice's own iteration limits at each operating point and time point, and ``stop after 20000`` before each transient, which is at least 22 times the time points of the longest transient of any deck of the library (907) or of the path at tt and ss (594). A run that meets it fails with ``ran past its limit of 20000 time points``.
      - tests/char/test_characterise.py (``time_point_budget``) and tests/sizing/test_run_limits.py, which also run ngspice 45 on a small RC deck with a budget below and above its needs.
+   * - 37
+     - The manifest was to list every drawn device, the macro's four resistor markers among them. The extracted-netlist check read an entry with no fingers as a diode of area 0, refused one with fingers, and took the extracted resistor lines as wiring, so it would fail a correct macro.
+     - medium
+     - The manifest lists the markers as resistors of their own kind (sky130_fd_pr__res_generic_m3) with W and L, and the check matches them with the model resistor lines of the netlist by count, kind, W and L.
+     - ``make macro-netcheck`` on the macro's netlist, and the nc_res cases in tests/char/test_netcheck.py (one missing, one extra, W and L just past the tolerance, W and L swapped, a line without l, a manifest entry without l_um, plain wiring). ``make markers`` compares each resistor with the kit's sheet resistance times L/W within 10% (tests/char/test_marker_check.py).
+   * - 38
+     - Magic 8.3.629 stops with a segmentation fault in ``extresist`` on the macro (``ResNodeAddDevice`` with no node, on each sky130_fd_pr__res_generic_m3), so signoff's extraction with wiring resistance cannot give the macro's netlist. The same fault is reported upstream for metal resistors of another kit (RTimothyEdwards/magic, issue 528).
+     - high
+     - The generator also writes a cut view without the met3 under the markers, whose wiring signoff extracts with resistance, and ``char/macro_rc.py`` puts back the four resistors of the C-only extraction of the whole layout between VPWR and VPWRQ. signoff/clkfan.toml names the result as the macro's ``extracted`` netlist.
+     - signoff's pex check, which matches that netlist with the schematic and compares its capacitance with Magic's, and tests/char/test_macro_rc.py (a resistor missing or extra, on other nets or without l, a cut view without VPWRQ, missing and garbled inputs).
+   * - 39
+     - The joined netlist ties the resistors to the VPWR port node, which lies at a VPWR label in the middle of the straps, about 6 um above the joint. About 0.2 ohm of strap that the quiet supply shares with the drivers in the layout is left out, so the netlist shows VPWRQ slightly quieter than it is.
+     - low
+     - None yet. The difference is written down in doc/macro.rst. The quiet supply's benefit is no specification row.
+     - No test applies.
 
 The split-transistor fault is a fault of the specification rather than a review case. The patch tests/faults/split_hv_transistor.patch moves the thick-oxide edge across the nFET gate of gbhv__inv_1, so part of the device extracts as a thin-oxide transistor, and lvs must fail on it.
 

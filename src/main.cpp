@@ -1,6 +1,7 @@
 // gridbuffer command line
 #include "cells/library.hpp"
 #include "cells/row.hpp"
+#include "macro/clkfan.hpp"
 #include "macro/plan.hpp"
 #include "writers/writers.hpp"
 
@@ -18,6 +19,7 @@ const char* kSite = "gbhv";
 int usage() {
     std::cerr << "usage: gridbuffer cells OUT [CELL ...]\n"
               << "       gridbuffer chain OUT NAME OUTPUT FINGERS:NWIDTH:PWIDTH ...\n"
+              << "       gridbuffer macro OUT --outputs N\n"
               << "       gridbuffer plan OUTPUTS\n"
               << "       gridbuffer list\n";
     return 2;
@@ -31,8 +33,8 @@ void makeFolder(const fs::path& folder) {
                                  (error ? error.message() : "not a folder"));
 }
 
-// Write one cell's GDS, .mag views, manifest and, for a row cell, LEF
-void writeCell(const fs::path& out, const gb::Cell& cell, bool rowCell) {
+// Write one cell's GDS, .mag views, manifest and, for a row cell or a block, LEF
+void writeCell(const fs::path& out, const gb::Cell& cell, bool withLef) {
     gb::writers::writeGds(cell, (out / "gds" / (cell.name + ".gds")).string());
     // a .mag names its children, so each child gets its own file
     for (const gb::Cell* part : gb::hierarchy(cell))
@@ -40,7 +42,7 @@ void writeCell(const fs::path& out, const gb::Cell& cell, bool rowCell) {
                                gb::writers::magLayout(*part));
     gb::writers::writeFile((out / "manifest" / (cell.name + ".json")).string(),
                            gb::writers::deviceManifest(cell));
-    if (rowCell)
+    if (withLef)
         gb::writers::writeFile((out / "lef" / (cell.name + ".lef")).string(),
                                gb::writers::lefMacro(cell, kSite));
     std::cout << "wrote " << cell.name << "\n";
@@ -76,12 +78,28 @@ int writeChain(const fs::path& out, const std::string& name, const std::string& 
     return 0;
 }
 
-// The macro's tree plan as JSON, after its checks
-int printPlan(const std::string& outputs) {
+int outputCount(const std::string& outputs) {
     if (outputs.empty() || outputs.size() > 6 ||
         outputs.find_first_not_of("0123456789") != std::string::npos)
         throw std::invalid_argument("outputs " + outputs + " is no count");
-    const gb::macro::Plan plan = gb::macro::makePlan(std::stoi(outputs));
+    return std::stoi(outputs);
+}
+
+// The macro, its halo test cell and its cut view, each with its manifest; the macro with its LEF
+int writeMacro(const fs::path& out, const std::string& outputs) {
+    const gb::macro::Clkfan macro = gb::macro::clkfan(outputCount(outputs));
+    const auto halo = gb::macro::haloTest(macro);
+    const gb::macro::Clkfan cut = gb::macro::clkfan(outputCount(outputs), true);
+    makeFolders(out);
+    writeCell(out, *macro.cell, true);
+    writeCell(out, *halo, false);
+    writeCell(out, *cut.cell, false);
+    return 0;
+}
+
+// The macro's tree plan as JSON, after its checks
+int printPlan(const std::string& outputs) {
+    const gb::macro::Plan plan = gb::macro::makePlan(outputCount(outputs));
 
     std::vector<std::string> faults = gb::macro::checkFanout(plan);
     for (auto check : {gb::macro::checkStages, gb::macro::checkTrunk})
@@ -104,6 +122,8 @@ int main(int argc, char** argv) {
         if (args.size() >= 2 && args[0] == "cells")
             return writeCells(args[1], std::vector<std::string>(args.begin() + 2, args.end()));
         if (args.size() == 2 && args[0] == "plan") return printPlan(args[1]);
+        if (args.size() == 4 && args[0] == "macro" && args[2] == "--outputs")
+            return writeMacro(args[1], args[3]);
         if (args.size() >= 5 && args[0] == "chain")
             return writeChain(args[1], args[2], args[3],
                               std::vector<std::string>(args.begin() + 4, args.end()));

@@ -229,9 +229,13 @@ std::map<LayerKey, Region> flatten(const Cell& cell) {
 std::vector<const Cell*> hierarchy(const Cell& top) {
     std::vector<const Cell*> order;
     std::set<const Cell*> seen;
+    std::map<std::string, const Cell*> named;
     std::function<void(const Cell&)> visit = [&](const Cell& cell) {
         if (seen.count(&cell)) return;
         seen.insert(&cell);
+        // two cells of one name would be two structures of one name in GDS
+        if (!named.emplace(cell.name, &cell).second)
+            throw std::logic_error("two different cells are named " + cell.name);
         for (const Instance& instance : cell.instances) visit(*instance.cell);
         order.push_back(&cell);
     };

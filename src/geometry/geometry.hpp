@@ -102,7 +102,10 @@ struct Instance {
 
 enum class CellClass { Core, WellTap, Spacer, Block };
 
-// A device as drawn, for the manifest: a MOS with its finger width, or a diode
+// A device as drawn, for the manifest: a MOS with its finger width, a diode, or a resistor
+// marker with the width and length of the wire it crosses
+enum class DeviceType { Mos, Diode, Resistor };
+
 struct Device {
     std::string name;
     std::string kind;
@@ -111,7 +114,14 @@ struct Device {
     int fingers = 0;
     long long area = 0;
     Coord perimeter = 0;
-    bool isDiode() const { return fingers == 0; }
+    DeviceType type = DeviceType::Mos;
+};
+
+// A text label that names a net for LVS and is no port
+struct NetLabel {
+    std::string name;
+    std::string layer;
+    Rect shape;
 };
 
 struct Cell {
@@ -122,6 +132,7 @@ struct Cell {
     std::vector<Port> ports;
     std::vector<Instance> instances;
     std::vector<Device> devices;
+    std::vector<NetLabel> labels;
 
     void add(LayerKey key, const Rect& r);
     void add(LayerKey key, const Region& region);

@@ -32,12 +32,16 @@ const MagicCut* magicCut(const std::string& type) {
     static const MagicCut licon{rule::licon, rule::liconSpace, 0};
     static const MagicCut mcon{rule::mcon, rule::mconSpace, 0};
     static const MagicCut via{rule::via, rule::viaSpace, rule::met1OverVia};
+    static const MagicCut via2{rule::via2, rule::via2Space, rule::met2OverVia2};
+    static const MagicCut via3{rule::via3, rule::via3Space, rule::met3OverVia3};
     if (type == "mvndiffc" || type == "mvpdiffc" || type == "mvnsubdiffcont" ||
         type == "mvpsubdiffcont" || type == "ndiffc" || type == "pdiffc" ||
         type == "nsubdiffcont" || type == "psubdiffcont" || type == "polycont")
         return &licon;
     if (type == "viali") return &mcon;
     if (type == "via1") return &via;
+    if (type == "via2") return &via2;
+    if (type == "via3") return &via3;
     return nullptr;
 }
 
@@ -54,6 +58,11 @@ std::vector<MagicPaint> magicPaint(const std::map<LayerKey, Region>& layers, con
     const Region met1 = layerOf(layers, layer::met1);
     const Region via = layerOf(layers, layer::via);
     const Region met2 = layerOf(layers, layer::met2);
+    const Region via2 = layerOf(layers, layer::via2);
+    const Region met3 = layerOf(layers, layer::met3);
+    const Region met3Res = layerOf(layers, layer::met3Res);
+    const Region via3 = layerOf(layers, layer::via3);
+    const Region met4 = layerOf(layers, layer::met4);
     const Region nwell = layerOf(layers, layer::nwell);
 
     std::vector<MagicPaint> paint;
@@ -85,13 +94,19 @@ std::vector<MagicPaint> magicPaint(const std::map<LayerKey, Region>& layers, con
     paint.push_back({"viali", mcon});
     paint.push_back({"metal1", without(without(met1, mcon), via)});
     paint.push_back({"via1", via});
-    paint.push_back({"metal2", without(met2, via)});
+    paint.push_back({"metal2", without(without(met2, via), via2)});
+    paint.push_back({"via2", via2});
+    paint.push_back({"metal3", without(without(without(met3, via2), via3), met3Res)});
+    paint.push_back({"rmetal3", without(both(met3, met3Res), via2)});
+    paint.push_back({"via3", via3});
+    paint.push_back({"metal4", without(met4, via3)});
 
     // Every drawn shape of these layers must have found a type
     double active = 0;
     for (const MagicPaint& p : paint)
         if (p.type != "nwell" && p.type != "pwell" && p.type != "locali" && p.type != "viali" &&
-            p.type != "metal1" && p.type != "via1" && p.type != "metal2")
+            p.type != "metal1" && p.type != "via1" && p.type != "metal2" && p.type != "via2" &&
+            p.type != "metal3" && p.type != "rmetal3" && p.type != "via3" && p.type != "metal4")
             active += areaOf(p.shapes);
     Region drawn;
     drawn = diff | tap | poly | licon;
@@ -108,6 +123,8 @@ std::string magicLabelType(const std::string& lefLayer) {
     if (lefLayer == "li1") return "locali";
     if (lefLayer == "met1") return "metal1";
     if (lefLayer == "met2") return "metal2";
+    if (lefLayer == "met3") return "metal3";
+    if (lefLayer == "met4") return "metal4";
     if (lefLayer == "nwell") return "nwell";
     if (lefLayer == "pwell") return "pwell";
     throw std::invalid_argument("no Magic type for pins on " + lefLayer);

@@ -19,7 +19,12 @@ const std::vector<LayerInfo>& drawnLayers() {
         {"met1.drawing", layer::met1},      {"met1.label", layer::met1Label},
         {"met1.pin", layer::met1Pin},       {"via.drawing", layer::via},
         {"met2.drawing", layer::met2},      {"met2.label", layer::met2Label},
-        {"met2.pin", layer::met2Pin},       {"prBoundary.boundary", layer::prBoundary},
+        {"met2.pin", layer::met2Pin},       {"via2.drawing", layer::via2},
+        {"met3.drawing", layer::met3},      {"met3.label", layer::met3Label},
+        {"met3.pin", layer::met3Pin},       {"met3.res", layer::met3Res},
+        {"via3.drawing", layer::via3},      {"met4.drawing", layer::met4},
+        {"met4.label", layer::met4Label},   {"met4.pin", layer::met4Pin},
+        {"prBoundary.boundary", layer::prBoundary},
     };
     return layers;
 }
@@ -28,6 +33,8 @@ PinLayers pinLayers(const std::string& lefLayer) {
     if (lefLayer == "li1") return {layer::li1, layer::li1Pin, layer::li1Label};
     if (lefLayer == "met1") return {layer::met1, layer::met1Pin, layer::met1Label};
     if (lefLayer == "met2") return {layer::met2, layer::met2Pin, layer::met2Label};
+    if (lefLayer == "met3") return {layer::met3, layer::met3Pin, layer::met3Label};
+    if (lefLayer == "met4") return {layer::met4, layer::met4Pin, layer::met4Label};
     if (lefLayer == "nwell") return {layer::nwell, layer::nwellPin, layer::nwellLabel};
     if (lefLayer == "pwell") return {layer::pwellPin, layer::pwellPin, layer::pwellLabel};
     throw std::invalid_argument("no pin layers for " + lefLayer);

@@ -41,6 +41,16 @@ constexpr LayerKey via{68, 44};
 constexpr LayerKey met2{69, 20};
 constexpr LayerKey met2Label{69, 5};
 constexpr LayerKey met2Pin{69, 16};
+constexpr LayerKey via2{69, 44};
+constexpr LayerKey met3{70, 20};
+constexpr LayerKey met3Label{70, 5};
+constexpr LayerKey met3Pin{70, 16};
+// the kit's metal3 resistor marker, which makes the met3 under it a res_generic_m3
+constexpr LayerKey met3Res{70, 13};
+constexpr LayerKey via3{70, 44};
+constexpr LayerKey met4{71, 20};
+constexpr LayerKey met4Label{71, 5};
+constexpr LayerKey met4Pin{71, 16};
 constexpr LayerKey prBoundary{235, 4};
 }  // namespace layer
 
@@ -74,6 +84,7 @@ std::string magicLabelType(const std::string& lefLayer);
 namespace device {
 inline const std::string nfet = "sky130_fd_pr__nfet_g5v0d10v5";
 inline const std::string pfet = "sky130_fd_pr__pfet_g5v0d10v5";
+inline const std::string met3Resistor = "sky130_fd_pr__res_generic_m3";
 }  // namespace device
 
 // Rule values in nm, named after the kit's rule numbers
@@ -113,6 +124,22 @@ constexpr Coord via = 150;                    // via.1a
 constexpr Coord viaSpace = 170;               // via.2
 constexpr Coord met1OverVia = 55;             // via.4a
 constexpr Coord met1OverViaEnd = 85;          // via.5a
+// met2, via2 and met3
+constexpr Coord met2Space = 140;              // m2.2
+constexpr Coord met2OverVia = 55;             // m2.4
+constexpr Coord met2OverViaEnd = 85;          // m2.5
+constexpr Coord via2 = 200;                   // via2.1a
+constexpr Coord via2Space = 200;              // via2.2
+constexpr Coord met2OverVia2 = 40;            // via2.4
+constexpr Coord met2OverVia2End = 85;         // via2.4a
+constexpr Coord met3Width = 300;              // m3.1
+constexpr Coord met3Space = 300;              // m3.2
+constexpr Coord met3OverVia2 = 65;            // m3.4
+// via3 and met4
+constexpr Coord via3 = 200;                   // via3.1
+constexpr Coord via3Space = 200;              // via3.2
+constexpr Coord met3OverVia3 = 60;            // via3.4
+constexpr Coord met4OverVia3 = 65;            // m4.3
 // markers
 constexpr Coord hvntmWidth = 700;             // hvntm.1
 constexpr Coord hvntmSpace = 700;             // hvntm.2

@@ -143,6 +143,14 @@ void structure(Stream& out, const Cell& cell) {
         }
     }
 
+    // labels that name a net and are no port
+    for (const NetLabel& text : cell.labels) {
+        const Rect& shape = text.shape;
+        Point centre((left(shape) + right(shape)) / 2 / kGrid * kGrid,
+                     (bottom(shape) + top(shape)) / 2 / kGrid * kGrid);
+        label(out, sky130::pinLayers(text.layer).label, text.name, centre);
+    }
+
     for (const Instance& instance : cell.instances) {
         out.record(kSref);
         out.text(kSname, instance.cell->name);

@@ -46,8 +46,9 @@ std::string rect(const Rect& r) {
 }  // namespace
 
 std::string lefMacro(const Cell& cell, const std::string& site) {
-    if (!cell.instances.empty())
-        throw std::invalid_argument("LEF is written for leaf cells only, not " + cell.name);
+    const bool block = cell.cellClass == CellClass::Block;
+    if (!cell.instances.empty() && !block)
+        throw std::invalid_argument("LEF is written for leaf cells and blocks only, not " + cell.name);
     std::ostringstream out;
     out << "# LEF abstract of " << cell.name << ", written by gridbuffer from its layout\n"
         << "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
@@ -57,8 +58,8 @@ std::string lefMacro(const Cell& cell, const std::string& site) {
         << "  ORIGIN 0.000 0.000 ;\n"
         << "  SIZE " << formatMicrons(right(cell.boundary) - left(cell.boundary)) << " BY "
         << formatMicrons(top(cell.boundary) - bottom(cell.boundary)) << " ;\n"
-        << "  SYMMETRY X Y ;\n"
-        << "  SITE " << site << " ;\n";
+        << "  SYMMETRY X Y ;\n";
+    if (!block) out << "  SITE " << site << " ;\n";
 
     // pins in port order
     std::map<std::string, Region> pinned;
@@ -75,14 +76,22 @@ std::string lefMacro(const Cell& cell, const std::string& site) {
         out << "    END\n  END " << port.name << "\n";
     }
 
-    // obstructions: routing metal that no pin covers
+    // Obstructions: routing metal that no pin covers. A block's li1 and met1 lie inside its
+    // cells, so they are given as one rectangle each round all of it.
+    const std::map<LayerKey, Region> layers = block ? flatten(cell) : cell.layers;
     std::ostringstream obstructions;
-    for (const std::string lefLayer : {"li1", "met1", "met2"}) {
-        const Region* drawn = cell.find(sky130::pinLayers(lefLayer).drawing);
-        if (!drawn) continue;
-        Region rest = *drawn;
+    for (const std::string lefLayer : {"li1", "met1", "met2", "met3", "met4"}) {
+        auto drawn = layers.find(sky130::pinLayers(lefLayer).drawing);
+        if (drawn == layers.end()) continue;
+        Region rest = drawn->second;
         rest -= pinned[lefLayer];
-        auto pieces = rectangles(rest);
+        std::vector<Rect> pieces;
+        Rect bounds;
+        if (block && (lefLayer == "li1" || lefLayer == "met1")) {
+            if (gtl::extents(bounds, rest)) pieces.push_back(bounds);
+        } else {
+            pieces = rectangles(rest);
+        }
         if (pieces.empty()) continue;
         obstructions << "    LAYER " << lefLayer << " ;\n";
         for (const Rect& piece : pieces) obstructions << "      " << rect(piece) << "\n";

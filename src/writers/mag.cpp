@@ -156,6 +156,11 @@ std::string magLayout(const Cell& cell) {
         }
     }
 
+    for (const NetLabel& text : cell.labels)
+        out << "rlabel " << sky130::magicLabelType(text.layer) << " s " << units(left(text.shape))
+            << " " << units(bottom(text.shape)) << " " << units(right(text.shape)) << " "
+            << units(top(text.shape)) << " 0 " << text.name << "\n";
+
     out << "<< properties >>\n"
         << "string FIXED_BBOX " << units(left(cell.boundary)) << " " << units(bottom(cell.boundary))
         << " " << units(right(cell.boundary)) << " " << units(top(cell.boundary)) << "\n"

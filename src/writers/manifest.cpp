@@ -27,9 +27,12 @@ void collect(const Cell& cell, const std::string& prefix, std::vector<std::strin
     for (const Device& device : cell.devices) {
         std::ostringstream entry;
         entry << "{\"name\": " << quoted(prefix + device.name) << ", \"kind\": " << quoted(device.kind);
-        if (device.isDiode())
+        if (device.type == DeviceType::Diode)
             entry << ", \"area_um2\": " << squareMicrons(device.area)
                   << ", \"perimeter_um\": " << formatMicrons(device.perimeter);
+        else if (device.type == DeviceType::Resistor)
+            entry << ", \"w_um\": " << formatMicrons(device.width)
+                  << ", \"l_um\": " << formatMicrons(device.length);
         else
             entry << ", \"w_um\": " << formatMicrons(device.width)
                   << ", \"l_um\": " << formatMicrons(device.length)

@@ -11,7 +11,7 @@ namespace gb::writers {
 std::string gdsStream(const Cell& top);
 void writeGds(const Cell& top, const std::string& path);
 
-// LEF abstract of a row cell, and the site that row cells sit on
+// LEF abstract of a row cell or a block, and the site that row cells sit on
 std::string lefMacro(const Cell& cell, const std::string& site);
 std::string lefSite(const std::string& site, Coord width, Coord height);
 

@@ -48,6 +48,10 @@ PASSING = [
     "nc_no_devices",
     "nc_array",
     "nc_end_card",
+    "nc_res_macro",
+    "nc_res_wiring",
+    "nc_res_size_inside",
+    "nc_res_m2",
 ]
 
 # diodes found exactly 1% over the drawn area or perimeter
@@ -111,9 +115,41 @@ FAILING = {
     "nc_manifest_zero_fingers": ["MN1", "not a positive number"],
     "nc_manifest_text_width": ["MN1", "not a positive number"],
     "nc_manifest_wrong_cell": ["is for cell 'gbhv__inv_1'"],
+
+    # kit resistors
+    "nc_res_missing": ["resistor R4 (sky130_fd_pr__res_generic_m3 w=0.5 l=0.6) is drawn, but it is missing from the netlist"],
+    "nc_res_extra": ["resistor R6 (sky130_fd_pr__res_generic_m3 w=0.5 l=0.6) is extracted, but not in the manifest"],
+    "nc_res_width_0500011": ["resistor R4 (sky130_fd_pr__res_generic_m3 w=0.5 l=0.6) is drawn, but the netlist has"
+                             " R5 (sky130_fd_pr__res_generic_m3 w=0.500011 l=0.6) in its place"],
+    "nc_res_width_0499989": ["resistor R4 (sky130_fd_pr__res_generic_m3 w=0.5 l=0.6) is drawn, but the netlist has"
+                             " R5 (sky130_fd_pr__res_generic_m3 w=0.499989 l=0.6) in its place"],
+    "nc_res_length_0600011": ["resistor R4 (sky130_fd_pr__res_generic_m3 w=0.5 l=0.6) is drawn, but the netlist has"
+                              " R5 (sky130_fd_pr__res_generic_m3 w=0.5 l=0.600011) in its place"],
+    "nc_res_length_0599989": ["resistor R4 (sky130_fd_pr__res_generic_m3 w=0.5 l=0.6) is drawn, but the netlist has"
+                              " R5 (sky130_fd_pr__res_generic_m3 w=0.5 l=0.599989) in its place"],
+    "nc_res_swapped": ["resistor R4 (sky130_fd_pr__res_generic_m3 w=0.5 l=0.6) is drawn, but the netlist has"
+                       " R5 (sky130_fd_pr__res_generic_m3 w=0.6 l=0.5) in its place"],
+    "nc_res_kind": ["resistor R4 (sky130_fd_pr__res_generic_m3 w=0.5 l=0.6) is drawn, but it is missing",
+                    "resistor R5 (sky130_fd_pr__res_generic_m2 w=0.5 l=0.6) is extracted, but not in the manifest"],
+    "nc_res_no_length": ["line 8", "resistor R5 has no l"],
+    "nc_res_garbled_width": ["line 8", "R5 has w=0.5.0, which is not a number"],
+    "nc_res_zero_width": ["line 8", "resistor R5 has w=0 l=0.6"],
+    "nc_res_other_model": ["line 8", "R5 is neither wiring with a value nor a kit resistor", "nokit__res_generic_m3"],
+    "nc_res_three_terminals": ["line 8", "resistor R5 has 3 terminals, not 2"],
+    "nc_res_x_line": ["line 8", "the model of X5, sky130_fd_pr__res_generic_m3, is neither a transistor nor a diode"],
+    "nc_manifest_res_no_length": ["manifest R1 (sky130_fd_pr__res_generic_m3) lacks l_um"],
+    "nc_manifest_res_fingers": ["manifest R1 (sky130_fd_pr__res_generic_m3) has fingers, which its kind does not take"],
+    "nc_manifest_res_area": ["manifest R1 (sky130_fd_pr__res_generic_m3) has area_um2, which its kind does not take"],
+    "nc_manifest_res_zero_length": ["manifest R1 (sky130_fd_pr__res_generic_m3) has a value that is not a positive number"],
+    "nc_manifest_res_nokit": ["manifest R1 is nokit__res_generic_m3, neither a transistor, a diode nor a kit resistor"],
 }
 
 SWAPPED = ["nc_swap_np", "nc_swap_pn", "nc_swap_manifest_pn_np", "nc_swap_manifest_pn_pn"]
+
+RESISTOR_PAIRS = ["nc_res_pair_12", "nc_res_pair_21"]
+
+# a wiring line whose value is a bare word that is no number
+UNREAD_VALUES = ["nc_garbled_capacitor", "nc_res_garbled_value", "nc_res_bare_model"]
 
 
 @pytest.mark.parametrize("cell", PASSING)
@@ -191,7 +227,8 @@ def test_all_passing_exits_zero():
 
 
 def test_every_case_is_listed():
-    listed = {*PASSING, *DIODE_LIMIT, *FAILING, *SWAPPED, "nc_split_five", "nc_hierarchical"}
+    listed = {*PASSING, *DIODE_LIMIT, *FAILING, *SWAPPED, *RESISTOR_PAIRS, "nc_split_five", "nc_hierarchical",
+              *UNREAD_VALUES}
     found = {path.stem for folder in ("manifest", "extracted") for path in (CASES / folder).iterdir()}
     assert found == listed
 
@@ -212,3 +249,66 @@ def test_split_into_five_pieces_fails():
 @pytest.mark.xfail(strict=True, reason="only flat netlists are read, as signoff extract writes them; an instance of a subcircuit fails")
 def test_hierarchical_netlist_passes():
     assert run("nc_hierarchical").returncode == 0
+
+
+def test_resistors_in_the_summary():
+    result = run("nc_res_macro", "nc_res_wiring")
+    assert result.returncode == 0, result.stdout
+    lines = result.stdout.splitlines()
+    assert "PASS  nc_res_macro: 6 transistor units, 0 diodes and 4 resistors match the manifest" in lines
+    assert "PASS  nc_res_wiring: 2 transistor units, 0 diodes and 1 resistor match the manifest" in lines
+
+
+def test_plain_resistor_lines_are_wiring():
+    _, elements, wiring, netlist_faults = netcheck.read_netlist(CASES / "extracted" / "nc_res_wiring.spice", "nc_res_wiring")
+    assert not netlist_faults
+    assert [element.name for element in elements if isinstance(element, netcheck.Resistor)] == ["R2"]
+    assert {"R3", "Rw0", "Rw5", "Rfloat0"} <= {wire.name for wire in wiring if wire.resistor}
+    assert all(wire.value is not None for wire in wiring)
+
+
+@pytest.mark.parametrize("cell", ["nc_res_missing", "nc_res_extra", "nc_res_width_0500011", "nc_res_width_0499989",
+                                  "nc_res_length_0600011", "nc_res_length_0599989", "nc_res_swapped"])
+def test_one_resistor_gives_one_fault(cell):
+    assert len(faults(run(cell), cell)) == 1
+
+
+def test_resistor_sizes_straddle_the_tolerance():
+    def largest(cell, measure, drawn):
+        _, elements, _, _ = netcheck.read_netlist(CASES / "extracted" / f"{cell}.spice", cell)
+        return max(abs(getattr(element, measure) - drawn) for element in elements if isinstance(element, netcheck.Resistor))
+
+    # check that float rounding leaves each case on its own side of the limit
+    tolerance = netcheck.SIZE_TOLERANCE_UM
+    assert largest("nc_res_size_inside", "width", 0.5) < tolerance
+    assert largest("nc_res_size_inside", "length", 0.6) < tolerance
+    for cell, measure, drawn in (("nc_res_width_0500011", "width", 0.5), ("nc_res_width_0499989", "width", 0.5),
+                                 ("nc_res_length_0600011", "length", 0.6), ("nc_res_length_0599989", "length", 0.6)):
+        assert largest(cell, measure, drawn) > tolerance, cell
+
+
+@pytest.mark.parametrize("cell", RESISTOR_PAIRS)
+def test_leftover_resistors_pair_by_size_in_either_order(cell):
+    result = run(cell)
+    assert result.returncode == 1
+    found = sorted(re.sub(r"the netlist has R\d+ ", "the netlist has R ", line) for line in faults(result, cell))
+    assert found == [
+        "resistor R1 (sky130_fd_pr__res_generic_m3 w=0.5 l=0.6) is drawn,"
+        " but the netlist has R (sky130_fd_pr__res_generic_m3 w=0.5 l=0.7) in its place",
+        "resistor R2 (sky130_fd_pr__res_generic_m3 w=0.8 l=0.6) is drawn,"
+        " but the netlist has R (sky130_fd_pr__res_generic_m3 w=0.8 l=0.7) in its place",
+    ]
+
+
+def test_model_line_with_parameters_is_a_device():
+    words = "R5 VPWR vpwrq nokit__res_generic_m3 w=0.5 l=0.6".split()
+    assert netcheck.model_line(words)
+    assert netcheck.model_line("R5 VPWR vpwrq SKY130_FD_PR__RES_GENERIC_M3".split())
+    assert not netcheck.model_line("Rw0 A A__t1 ohms".split())
+
+
+@pytest.mark.xfail(strict=True, reason="a wiring line with a bare word for its value is kept as wiring with no value, "
+                                       "as gate_rc expects, so netcheck passes it")
+@pytest.mark.parametrize("cell", UNREAD_VALUES)
+def test_unreadable_wiring_value_fails(cell):
+    assert run(cell).returncode == 1

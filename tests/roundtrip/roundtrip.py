@@ -18,7 +18,8 @@ MAGIC_TIMEOUT = 120
 NETGEN_TIMEOUT = 60
 LAYERS = [("nwell", 64, 20), ("diff", 65, 20), ("tap", 65, 44), ("poly", 66, 20),
           ("licon", 66, 44), ("li1", 67, 20), ("mcon", 67, 44), ("met1", 68, 20),
-          ("via", 68, 44), ("met2", 69, 20)]
+          ("via", 68, 44), ("met2", 69, 20), ("via2", 69, 44), ("met3", 70, 20),
+          ("via3", 70, 44), ("met4", 71, 20)]
 NOT_COMPARED = ("Not compared: the implants and markers (nsdm, psdm, hvi, hvntm, npc), "
                 "the cell boundary and every pin and label purpose, because Magic draws "
                 "them again by its own rules.")

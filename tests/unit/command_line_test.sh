@@ -76,6 +76,31 @@ for count in 12 1x; do
   fi
 done
 
+# macro views, byte-identical on a second run
+if "$generator" macro "$work/macro" --outputs 16 > "$work/out" 2> "$work/err" &&
+   "$generator" macro "$work/macro2" --outputs 16 > /dev/null 2>&1; then
+  missing=""
+  for file in gds/gbhv__clkfan_16.gds mag/gbhv__clkfan_16.mag mag/gbhv__clkfan_16_tile.mag \
+      lef/gbhv__clkfan_16.lef manifest/gbhv__clkfan_16.json gds/gbhv__clkfan_16_halo.gds \
+      gds/gbhv__clkfan_16_cut.gds; do
+    [ -s "$work/macro/$file" ] || missing="$missing $file"
+    cmp -s "$work/macro/$file" "$work/macro2/$file" || missing="$missing $file(differs)"
+  done
+  [ -z "$missing" ] && pass "macro writes its views" || fail "macro views:$missing"
+else
+  fail "macro runs: $(cat "$work/err")"
+fi
+for count in 12 1x; do
+  if "$generator" macro "$work/bad$count" --outputs "$count" > "$work/out" 2> "$work/err"; then
+    fail "macro of $count outputs accepted"
+  else
+    grep -q "$count" "$work/err" && pass "macro of $count outputs refused" \
+      || fail "macro $count message: $(cat "$work/err")"
+    [ ! -e "$work/bad$count" ] && pass "nothing written for $count outputs" \
+      || fail "wrote for $count outputs"
+  fi
+done
+
 # no arguments
 if "$generator" > "$work/out" 2> "$work/err"; then
   fail "no arguments accepted"

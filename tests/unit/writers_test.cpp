@@ -111,8 +111,16 @@ TEST(Lef, PinsLieOnTheirOwnNetsMetal) {
     }
 }
 
-TEST(Lef, BlockCellIsRefused) {
-    EXPECT_THROW(writers::lefMacro(*cells::abutmentArray(), "gbhv"), std::invalid_argument);
+TEST(Lef, BlockHasNoSite) {
+    const std::string lef = writers::lefMacro(*cells::abutmentArray(), "gbhv");
+    EXPECT_NE(lef.find("CLASS BLOCK ;"), std::string::npos);
+    EXPECT_EQ(lef.find("SITE"), std::string::npos);
+}
+
+TEST(Lef, CellWithInstancesThatIsNoBlockIsRefused) {
+    Cell cell = *cells::abutmentArray();
+    cell.cellClass = CellClass::Core;
+    EXPECT_THROW(writers::lefMacro(cell, "gbhv"), std::invalid_argument);
 }
 
 TEST(Lef, SiteSize) {
@@ -204,7 +212,8 @@ TEST(Manifest, ArrayNamesEachInstance) {
 TEST(Manifest, DiodeGivesAreaAndPerimeter) {
     Cell cell;
     cell.name = "diode";
-    cell.devices.push_back(Device{"D1", "sky130_fd_pr__diode_pw2nd_11v0", 0, 0, 0, 450000, 2700});
+    cell.devices.push_back(
+        Device{"D1", "sky130_fd_pr__diode_pw2nd_11v0", 0, 0, 0, 450000, 2700, DeviceType::Diode});
     const std::string json = writers::deviceManifest(cell);
     EXPECT_NE(json.find("\"area_um2\": 0.450000, \"perimeter_um\": 2.700"), std::string::npos);
 }

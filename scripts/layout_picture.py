@@ -1,6 +1,6 @@
-# Routed block picture
+# Layout picture
 #
-# usage: klayout -zz -rd gds=GDS -rd out=PNG -rd lyp=LYP -r scripts/block_picture.py
+# usage: klayout -zz -rd gds=GDS -rd out=PNG -rd lyp=LYP -r scripts/layout_picture.py
 
 import pya
 
@@ -10,7 +10,7 @@ SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (
 # check the arguments
 for name in ("gds", "out", "lyp"):
     if name not in globals():
-        raise SystemExit(f"block_picture: -rd {name}=... is missing")
+        raise SystemExit(f"layout_picture: -rd {name}=... is missing")
 
 # load the layout with the kit's colours
 view = pya.LayoutView()
@@ -25,11 +25,11 @@ for layer in view.each_layer():
     layer.visible = visible
     shown += visible
 if shown == 0:
-    raise SystemExit("block_picture: none of the shown layers is in the layer properties")
+    raise SystemExit("layout_picture: none of the shown layers is in the layer properties")
 
 # write the picture
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
 view.save_image_with_options(out, 1200, 1200, 0, 0, 0, pya.DBox(), False)
-print(f"block_picture: wrote {out} with {shown} layers")
+print(f"layout_picture: wrote {out} with {shown} layers")

@@ -1,0 +1,16 @@
+* made-up kit whose tt corner loads itself
+
+.lib ss
+.param corner_factor=1
+.include ../shared/parameters_high.spice
+.include ../shared/models.spice
+.endl ss
+
+.lib tt
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.include ../shared/parameters_nom.spice
+.lib sky130.lib.spice tt
+.include ../shared/models.spice
+.endl tt

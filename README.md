@@ -1,6 +1,10 @@
 # gridbuffer
 
-gridbuffer is a thick-oxide standard-cell library for SKY130 (library prefix `gbhv`) and, later, a tiled clock fan-out macro built from it. The cells run from the 3.3 V I/O supply and use only `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` with a drawn length of 0.5 um or more. Every layout is drawn by one C++17 program, `gridbuffer`, which writes GDS, Magic .mag and LEF from the same geometry, and a manifest of the devices it drew.
+gridbuffer is a thick-oxide standard-cell library for SKY130 (library prefix `gbhv`) and a tiled clock fan-out macro built from it, gbhv__clkfan_16. The cells run from the 3.3 V I/O supply and use only `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` with a drawn length of 0.5 um or more. Every layout is drawn by one C++17 program, `gridbuffer`, which writes GDS, Magic .mag and LEF from the same geometry, and a manifest of the devices it drew.
+
+## Macro
+
+gbhv__clkfan_16 (48.96 x 89.54 um) drives 16 balanced outputs from one clock input through three stages: the input clkbuf_8, four mirrored pairs of clkbuf_8 and sixteen clkbuf_16. The input and pair buffers run from a quiet supply that joins VPWR through four metal3 resistors. Its ports are CLK and CLKOUT[15:0] on met3 and VPWR and VGND on met4, and its LEF is `lef/gbhv__clkfan_16.lef`. The tiles, trunk, supplies, halo and extraction are described in `doc/macro.rst`.
 
 ## Cells
 
@@ -20,10 +24,14 @@ Every row cell sits on the site `gbhv` (0.48 x 4.07 um, in `lef/gbhv_site.lef`).
 You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. `make` installs the Debian and Python packages that are missing (`scripts/install.sh`), builds the generator, writes every cell, extracts and checks it, characterises it, writes its Liberty and Verilog, and places and routes the block `fanout` with OpenROAD-flow-scripts from `$FLOW_HOME`.
 
     make            # install what is missing, build the generator, write the views under build/
-    make test       # every test below, then signoff run signoff/gbhv.toml, then the pending list
+    make test       # every test below, then signoff run on signoff/gbhv.toml and signoff/clkfan.toml, then the pending list
     make unit       # generator unit tests (ctest), with the tree plan's estimates (benches/tree_plan.py)
     make pytest     # tests of the project's own checks and measurements
     make netcheck   # extracted netlists against the generator's device manifests
+    make macro      # the macro, its halo test cell and its cut view
+    make macro-extract  # the macro's netlist with wiring resistance (doc/macro.rst)
+    make macro-netcheck # that netlist against the macro's manifest, resistors included
+    make markers    # each metal3 resistor of that netlist against the kit's sheet resistance
     make char       # characterise every cell at every corner in ngspice
     make liberty    # write build/lib from the characterisation results
     make verilog    # write build/verilog from the typical Liberty
@@ -35,6 +43,7 @@ You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 k
     make block      # place and route blocks/fanout in build/block
     make blockcheck # routed instances against the netlist, taps against the tap policy
     make picture    # draw doc/fanout.png from the routed GDS with KLayout
+    make macro-picture  # draw doc/clkfan_16.png from the macro's GDS
 
 The generator is compiled through ccache, with its cache in `build/ccache` and paths taken relative to the checkout. A copy of the checkout with its `build/` folder, such as the copy in which sign-off plants each fault, then compiles only the sources that differ.
 
@@ -50,17 +59,19 @@ The generator is compiled through ccache, with its cache in `build/ccache` and p
 | build/lib/gbhv__CORNER.lib | Liberty at tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60, committed in `lib/` |
 | build/verilog/CELL.v | functional model with typical delays, committed in `verilog/` |
 
-`make netcheck` runs `signoff extract` and then `char/netcheck.py`, which fails when an extracted device is missing or extra, is not a g5v0d10v5 device, has L under 0.5 um, or is split in two, and when a diode's area and perimeter lack the 1E12 and 1E6 scale factors. `make roundtrip` XORs every conducting and cut layer of the GDS that Magic writes from the .mag against the generator's GDS, and compares Magic's extraction of both with netgen. Implant and marker layers are not compared, because Magic draws them again by its own rules.
+`make netcheck` runs `signoff extract` and then `char/netcheck.py`, which fails when an extracted device is missing or extra, is not a g5v0d10v5 device, has L under 0.5 um, or is split in two, when a diode's area and perimeter lack the 1E12 and 1E6 scale factors, and when a kit resistor's count, W or L differs from the manifest. `make roundtrip` XORs every conducting and cut layer of the GDS that Magic writes from the .mag against the generator's GDS, and compares Magic's extraction of both with netgen. Implant and marker layers are not compared, because Magic draws them again by its own rules.
 
 `make char` simulates the extracted netlists, never the schematics, at the three corners of the specification. The cells with devices are extracted with their wiring, contact and poly resistance (`parasitics = "rc"`), so the Liberty carries it. `make wiring` compares each logic cell's rc delay with its C-only delay against the project's target of 5%. The definitions, index values and run times are in `doc/characterisation.rst`. Sign-off's arcs check simulates the Liberty figures again in fresh ngspice runs of the same netlists: each delay and transition table at one grid point and at any sharp bend (within 5% or 2 ps), and each pin capacitance, the three leakage states and each pin's rise plus fall internal energy (within a factor of 1.35). The project keeps no second simulation of those figures. The values between grid points are covered by the interpolation study in `doc/characterisation.rst`.
 
 `make platform` copies `platform/gbhv` to `build/platform/gbhv` and adds the kit's technology LEF with the site `gbhv`, the cell LEF, GDS and Liberty just built. `make block` runs the flow on `blocks/fanout` with that copy. The platform, the block and the instance check are described in `doc/block.rst`.
 
-`make test` is the test command that CI runs (`.ci/run`). It fails when a unit test fails or when `signoff` ends in SIGNOFF FAIL or SIGNOFF ERROR.
+`make test` is the test command that CI runs (`.ci/run`). It fails when a unit test fails or when either `signoff` run ends in SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Sign-off
 
 `signoff run signoff/gbhv.toml` judges every cell: DRC in the kit's KLayout deck and Magic's full rules, abutment in every flip, LVS against the hand-written schematics, extraction, the LEF abstracts, originality against the kit's cells, each cell's logic in ngspice against its Verilog and Liberty function, the Liberty files against OpenSTA, Yosys and fresh ngspice runs, the routed block fanout (all row cells used as now drawn, DRC and LVS of its GDS), the committed LEF, Liberty and Verilog against a rebuild, the area goal and the planted faults in `tests/faults`. Only a last line of **SIGNOFF PASS** means the cells of the configuration are signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The rows of `signoff/pending` that start with `gridbuffer:` or `clkfan:` are parts of the specification that are not built yet (cells, the macro, studies and faults). Signoff does not judge them under `signoff/gbhv.toml`, so that run can end in SIGNOFF PASS while they stand. `make test` prints the list at the end of every run, and no release is cut while it holds a row.
+
+`signoff run signoff/clkfan.toml` judges the macro and its halo test cell: DRC, LVS against the hand-written schematic, the netlist with wiring resistance that `make macro-extract` builds, the LEF, the committed LEF against a rebuild, the specification's rows at five corners and over mismatch, and the removed-marker fault. It ends in SIGNOFF OPEN while the rows of the benches and the input diode stand in `signoff/pending`.
 
 The files `signoff/gbhv.limits.toml` and `signoff/clkfan.limits.toml` are the locked specification. Never edit them. `signoff/pending` may only lose or narrow rows as parts are built.
 
@@ -68,16 +79,16 @@ The files `signoff/gbhv.limits.toml` and `signoff/clkfan.limits.toml` are the lo
 
 | path | contents |
 |---|---|
-| src/ | the generator: geometry, SKY130 layers, rules and Magic types, cell builders, the macro's tree plan, GDS, .mag, LEF and manifest writers |
-| cells/ | hand-written schematics |
-| char/ | the extracted-netlist check, the characteriser, the Liberty and Verilog writers, the wiring study and the Liberty shift study |
+| src/ | the generator: geometry, SKY130 layers, rules and Magic types, cell builders, the macro and its tree plan, GDS, .mag, LEF and manifest writers |
+| cells/ | hand-written schematics of the cells, the macro and its halo test cell |
+| char/ | the extracted-netlist check, the characteriser, the Liberty and Verilog writers, the wiring study, the Liberty shift study, the macro's extraction (`char/macro/`, `macro_rc.py`) and its resistor check |
 | benches/sizing/ | the five-corner distortion study of the clock buffers, on schematics and extracted layouts, and their mismatch runs |
 | platform/ | the OpenROAD-flow-scripts platform gbhv and the script that assembles it |
 | blocks/ | the routed block fanout (netlist and pin places from `write_sources.py`, constraints, flow settings) and the instance and tap check |
-| scripts/ | package installation and the block picture |
+| scripts/ | package installation and the layout pictures |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog, equal to rebuilt ones |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/unit/ | unit tests (ctest) |
 | tests/char/, tests/roundtrip/, tests/sizing/, tests/blocks/ | tests of the checks and the study (pytest), with their inputs in tests/cases/ |
 | tests/faults/ | deliberate test bugs that sign-off must catch |
-| doc/ | the row template, the sizing study, characterisation, the platform and block, and the design review |
+| doc/ | the row template, the sizing study, characterisation, the platform and block, the macro, and the design review |

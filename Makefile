@@ -4,7 +4,7 @@ BUILD := build
 GENERATOR := $(BUILD)/gen/gridbuffer
 PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps generator cells macro macro-extract macro-netcheck markers lef unit pytest \
+.PHONY: all deps generator cells macro macro-extract markers lef unit pytest \
   extract netcheck char liberty verilog views roundtrip platform block blockcheck picture \
   macro-picture wiring test clean
 
@@ -19,7 +19,7 @@ MACRO_OUTPUTS := 16
 MACRO_VIEWS := $(MACRO) $(MACRO)_halo $(MACRO)_cut
 MACRO_BUILD := $(BUILD)/macro
 
-all: deps cells char liberty verilog block macro-extract
+all: deps cells char liberty verilog block
 
 # install missing packages, the same script that CI runs
 deps:
@@ -57,10 +57,6 @@ macro-extract: macro
 	    --name $(MACRO) --out $(MACRO_BUILD)/$(MACRO).spice && \
 	  echo "== macro-extract took $$(($$(date +%s) - start)) s"
 
-# the macro's netlist against its manifest, resistors included
-macro-netcheck: macro-extract
-	$(PYTHON) char/netcheck.py --manifests $(BUILD)/manifest --netlists $(MACRO_BUILD) $(MACRO)
-
 # each metal3 resistor of the macro's netlist against the kit's sheet resistance
 markers: macro-extract
 	$(PYTHON) char/marker_check.py $(MACRO_BUILD)/$(MACRO).spice --expect 4
@@ -84,11 +80,12 @@ extract: cells
 	  signoff extract signoff/gbhv.toml && \
 	  echo "== extract took $$(($$(date +%s) - start)) s"
 
-# extracted netlists against the generator's device manifests
-netcheck: extract
+# extracted netlists against the generator's device manifests, the macro's resistors included
+netcheck: extract macro-extract
 	@echo "== netcheck"; start=$$(date +%s); \
 	  $(PYTHON) char/netcheck.py --manifests $(BUILD)/manifest --netlists $(BUILD)/extracted \
 	    $$($(GENERATOR) list) && \
+	  $(PYTHON) char/netcheck.py --manifests $(BUILD)/manifest --netlists $(MACRO_BUILD) $(MACRO) && \
 	  echo "== netcheck took $$(($$(date +%s) - start)) s"
 
 # every library cell at every corner, on the extracted netlists that netcheck passed
@@ -168,7 +165,7 @@ roundtrip: cells macro
 	  $(PYTHON) tests/roundtrip/roundtrip.py --build $(BUILD) $$($(GENERATOR) list) $(MACRO_VIEWS) && \
 	  echo "== roundtrip took $$(($$(date +%s) - start)) s"
 
-test: all unit pytest roundtrip blockcheck macro-netcheck markers
+test: all unit pytest roundtrip blockcheck markers
 	@echo "== signoff run signoff/gbhv.toml"; start=$$(date +%s); \
 	  signoff run signoff/gbhv.toml; library=$$?; \
 	  echo "== signoff gbhv took $$(($$(date +%s) - start)) s"; \

@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from netcheck import Unreadable, logical_lines as spice_lines
+
 RESISTOR_MODEL = "sky130_fd_pr__res_generic_m3"
 QUIET = "VPWRQ"
 SUPPLY = "VPWR"
@@ -17,18 +19,14 @@ class Refused(Exception):
 
 
 def logical_lines(path):
-    """The netlist's lines with continuations joined; fails on a missing or empty file."""
+    """The netlist's lines with continuations joined and comments left out."""
     if not path.is_file():
         raise Refused(f"no netlist {path}")
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+"):
-            if not lines:
-                raise Refused(f"{path} starts with a continuation line")
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    if not any(line.strip() for line in lines):
+    try:
+        lines = [line for _, line in spice_lines(path.read_text(errors="replace"))]
+    except Unreadable as error:
+        raise Refused(f"{path}: {error}") from None
+    if not lines:
         raise Refused(f"{path} is empty")
     return lines
 

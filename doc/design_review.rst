@@ -61,7 +61,7 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - A C-only extraction, which the kit suggests for cells with diodes, leaves out the trunk's resistance, so the skew row cannot see it.
      - medium
      - The macro is extracted with "rc". If Magic fails on the diode, "c" is used, the fallback is written down, and an Elmore bound checked against one ngspice run covers the trunk.
-     - signoff's pex check of the macro on its netlist with wiring resistance (13,256 resistors), which ``make macro-extract`` builds because Magic fails on the metal3 resistors (row 38). Not built yet: the input diode, and the Elmore check if the diode forces "c".
+     - signoff's pex check of the macro on its netlist with wiring resistance (13,772 resistors), which ``make macro-extract`` builds because Magic fails on the metal3 resistors (row 38). Not built yet: the input diode, and the Elmore check if the diode forces "c".
    * - 11
      - The macro's rows 1 and 2 have n-wells on VPWRQ. When a VPWR row cell is placed against the macro at its tile edge, the two wells overlap by 0.38 um and join VPWR to VPWRQ without passing the star point. Any gap under 2.38 um also breaks the 2.0 um spacing between HV n-wells, and the macro is signed off alone, so no check reports it.
      - high
@@ -196,7 +196,7 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - The manifest was to list every drawn device, the macro's four resistor markers among them. The extracted-netlist check read an entry with no fingers as a diode of area 0, refused one with fingers, and took the extracted resistor lines as wiring, so it would fail a correct macro.
      - medium
      - The manifest lists the markers as resistors of their own kind (sky130_fd_pr__res_generic_m3) with W and L, and the check matches them with the model resistor lines of the netlist by count, kind, W and L.
-     - ``make macro-netcheck`` on the macro's netlist, and the nc_res cases in tests/char/test_netcheck.py (one missing, one extra, W and L just past the tolerance, W and L swapped, a line without l, a manifest entry without l_um, plain wiring). ``make markers`` compares each resistor with the kit's sheet resistance times L/W within 10% (tests/char/test_marker_check.py).
+     - ``make netcheck`` on the macro's netlist, and the nc_res cases in tests/char/test_netcheck.py (one missing, one extra, W and L just past the tolerance, W and L swapped, a line without l, a manifest entry without l_um, plain wiring). ``make markers`` compares each resistor with the kit's sheet resistance times L/W within 10% (tests/char/test_marker_check.py).
    * - 38
      - Magic 8.3.629 stops with a segmentation fault in ``extresist`` on the macro (``ResNodeAddDevice`` with no node, on each sky130_fd_pr__res_generic_m3), so signoff's extraction with wiring resistance cannot give the macro's netlist. The same fault is reported upstream for metal resistors of another kit (RTimothyEdwards/magic, issue 528).
      - high

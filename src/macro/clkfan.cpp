@@ -332,167 +332,207 @@ Coord OutputWire::length() const {
 std::string clkfanName(int outputs) { return "gbhv__clkfan_" + std::to_string(outputs); }
 std::string haloName(int outputs) { return clkfanName(outputs) + "_halo"; }
 
-Clkfan clkfan(int outputs, bool cutView) {
-    Clkfan result;
-    result.plan = makePlan(outputs);
-    const Plan& plan = result.plan;
-    const Parts& parts = leafParts();
-    const std::string name = clkfanName(outputs);
+namespace {
 
-    // frame: the channel left of the rows, the rows, and the pins' margin on the right
-    const int columns = columnCount(plan);
-    const Coord channel = columnX(columns) + kTrunkWire / 2 + kLeftVgnd;
-    const Coord x0 = std::max(kSideMargin, (channel + site - 1) / site * site);
-    const Coord y0 = kEndMargin;
-    const int slots = int(plan.tiles.size()) + 1;
-    const Coord width = x0 + tile::width + kSideMargin;
-    const Coord stackHeight = slots * kPitch;
-    const Coord pinX = tile::width + kSideMargin;
-
-    auto cell = std::make_shared<Cell>();
-    cell->name = cutView ? name + "_cut" : name;
-    cell->cellClass = CellClass::Block;
-    cell->boundary = box(0, 0, width, y0 + stackHeight + kEndMargin);
-    cell->add(L::prBoundary, cell->boundary);
-
-    // tiles, a second kind with a trunk buffer where a buffered level needs one
-    const Rect tileBox = box(0, 0, tile::width, kPitch);
-    auto plain = std::make_shared<Cell>();
-    plain->name = name + "_tile";
-    plain->boundary = tileBox;
-    const std::vector<OutputWire> tileOutputs = drawTile(*plain, parts, pinX, false);
-    std::shared_ptr<Cell> trunkTile;
-    auto root = std::make_shared<Cell>();
-    root->name = name + "_root";
-    root->boundary = tileBox;
-    drawRoot(*root, parts);
-    const int rootSlot = int(plan.tiles.size()) / 2;
-
-    // slots of tiles that hold a trunk buffer, by driver
+// Where the parts of the macro lie, in nm from its lower left corner
+struct Frame {
+    Plan plan;
+    std::string name;
+    // the rows start at (x0, y0); the stack holds the tiles and the root tile
+    Coord x0 = 0;
+    Coord y0 = kEndMargin;
+    int slots = 0;
+    int rootSlot = 0;
+    Coord rootBase = 0;
+    Coord width = 0;
+    Coord stackHeight = 0;
+    // tile-local x of the right edge, where the output pins end
+    Coord pinX = 0;
+    // slot of the tile that holds each trunk buffer, by driver
     std::map<int, int> trunkSlot;
+};
+
+Frame frameOf(int outputs) {
+    Frame frame;
+    frame.plan = makePlan(outputs);
+    frame.name = clkfanName(outputs);
+    const Plan& plan = frame.plan;
+
+    // the channel left of the rows, the rows, and the pins' margin on the right
+    const Coord channel = columnX(columnCount(plan)) + kTrunkWire / 2 + kLeftVgnd;
+    frame.x0 = std::max(kSideMargin, (channel + site - 1) / site * site);
+    frame.slots = int(plan.tiles.size()) + 1;
+    frame.rootSlot = int(plan.tiles.size()) / 2;
+    frame.rootBase = frame.y0 + frame.rootSlot * kPitch;
+    frame.width = frame.x0 + tile::width + kSideMargin;
+    frame.stackHeight = frame.slots * kPitch;
+    frame.pinX = tile::width + kSideMargin;
+
+    // a trunk buffer sits in the tile above its branch point
     for (size_t index = 0; index < plan.drivers.size(); ++index) {
         const Driver& driver = plan.drivers[index];
         if (driver.tile >= 0 || driver.source == kFromPin) continue;
         if (driver.y % kPitch != 0)
-            throw std::logic_error(name + ": trunk buffer " + driver.name + " is not at a tile edge");
+            throw std::logic_error(frame.name + ": trunk buffer " + driver.name +
+                                   " is not at a tile edge");
         const int slot = driver.y / kPitch;
-        if (slot == rootSlot || slot >= slots)
-            throw std::logic_error(name + ": no tile above trunk buffer " + driver.name);
-        trunkSlot[int(index)] = slot;
-        if (!trunkTile) {
-            trunkTile = std::make_shared<Cell>();
-            trunkTile->name = name + "_trunk_tile";
-            trunkTile->boundary = tileBox;
-            drawTile(*trunkTile, parts, pinX, true);
-        }
+        if (slot == frame.rootSlot || slot >= frame.slots)
+            throw std::logic_error(frame.name + ": no tile above trunk buffer " + driver.name);
+        frame.trunkSlot[int(index)] = slot;
     }
-    std::vector<bool> slotHasTrunk(slots, false);
-    for (const auto& [driver, slot] : trunkSlot) slotHasTrunk[slot] = true;
+    return frame;
+}
 
-    // place the tiles and number their outputs
-    for (int t = 0; t < int(plan.tiles.size()); ++t) {
-        const int slot = t < rootSlot ? t : t + 1;
-        const Coord base = y0 + slot * kPitch;
-        cell->place(slotHasTrunk[slot] ? trunkTile : plain, Transform(Orientation::R0, x0, base));
+// Tiles in their slots round the root tile; returns each output's wire, with its pin drawn
+std::vector<OutputWire> placeTiles(Cell& cell, const Frame& frame) {
+    const Parts& parts = leafParts();
+    const Rect tileBox = box(0, 0, tile::width, kPitch);
+    auto makeTile = [&](const std::string& name) {
+        auto part = std::make_shared<Cell>();
+        part->name = frame.name + name;
+        part->boundary = tileBox;
+        return part;
+    };
+
+    // a plain tile, one with a trunk buffer where a buffered level needs it, and the root
+    auto plain = makeTile("_tile");
+    const std::vector<OutputWire> tileOutputs = drawTile(*plain, parts, frame.pinX, false);
+    std::shared_ptr<Cell> trunkTile;
+    std::vector<bool> slotHasTrunk(frame.slots, false);
+    for (const auto& [driver, slot] : frame.trunkSlot) slotHasTrunk[slot] = true;
+    if (!frame.trunkSlot.empty()) {
+        trunkTile = makeTile("_trunk_tile");
+        drawTile(*trunkTile, parts, frame.pinX, true);
+    }
+    auto root = makeTile("_root");
+    drawRoot(*root, parts);
+
+    // place the tiles, numbering their outputs up the stack, and the root tile
+    std::vector<OutputWire> outputs;
+    for (int t = 0; t < int(frame.plan.tiles.size()); ++t) {
+        const int slot = t < frame.rootSlot ? t : t + 1;
+        const Coord base = frame.y0 + slot * kPitch;
+        cell.place(slotHasTrunk[slot] ? trunkTile : plain,
+                   Transform(Orientation::R0, frame.x0, base));
         for (size_t k = 0; k < tileOutputs.size(); ++k) {
             OutputWire output = tileOutputs[k];
             output.pin = "CLKOUT[" + std::to_string(t * 4 + int(k)) + "]";
             for (WirePiece& piece : output.pieces) {
-                piece.from = Point(gtl::x(piece.from) + x0, gtl::y(piece.from) + base);
-                piece.to = Point(gtl::x(piece.to) + x0, gtl::y(piece.to) + base);
+                piece.from = Point(gtl::x(piece.from) + frame.x0, gtl::y(piece.from) + base);
+                piece.to = Point(gtl::x(piece.to) + frame.x0, gtl::y(piece.to) + base);
             }
             const Coord y = gtl::y(output.pieces.back().to);
-            cells::addPin(*cell, output.pin, PinDirection::Output, PinUse::Signal, "met3",
-                   box(width - kPinLength, y - kMet3Wire / 2, width, y + kMet3Wire / 2));
-            result.outputs.push_back(output);
+            cells::addPin(cell, output.pin, PinDirection::Output, PinUse::Signal, "met3",
+                          box(frame.width - kPinLength, y - kMet3Wire / 2, frame.width,
+                              y + kMet3Wire / 2));
+            outputs.push_back(output);
         }
     }
-    const Coord rootBase = y0 + rootSlot * kPitch;
-    cell->place(root, Transform(Orientation::R0, x0, rootBase));
+    cell.place(root, Transform(Orientation::R0, frame.x0, frame.rootBase));
+    return outputs;
+}
 
-    // CLK: met3 from the left edge to the input buffer
-    const Coord clkY = rootBase + height + kInputY + 2 * kStackStep;
-    stack(*cell, Li, Met3, x0 + tile::pairInputX, rootBase + height + kInputY, +1);
-    wire(*cell, L::met3, kMet3Wire, Point(0, clkY), Point(x0 + tile::pairInputX, clkY));
-    cells::addPin(*cell, "CLK", PinDirection::Input, PinUse::Signal, "met3",
+// CLK from the left edge to the input buffer, and the buffer's output to the first column
+void drawInput(Cell& cell, const Frame& frame) {
+    const Coord inX = frame.x0 + tile::pairInputX;
+    const Coord clkY = frame.rootBase + height + kInputY + 2 * kStackStep;
+    stack(cell, Li, Met3, inX, frame.rootBase + height + kInputY, +1);
+    wire(cell, L::met3, kMet3Wire, Point(0, clkY), Point(inX, clkY));
+    cells::addPin(cell, "CLK", PinDirection::Input, PinUse::Signal, "met3",
                   box(0, clkY - kMet3Wire / 2, kPinLength, clkY + kMet3Wire / 2));
 
-    // root output: from its spine up to the trunk's height, then left to the first column
-    const Coord rootOutX = x0 + tile::centreX;
-    const Coord rootY = y0 + plan.rootY;
-    via(*cell, Met1, rootOutX, rootBase + height + kBufferSpineY);
-    wire(*cell, L::met2, kMet2Wire, Point(rootOutX, rootBase + height + kBufferSpineY),
-         Point(rootOutX, rootY));
-    via(*cell, Met2, rootOutX, rootY);
-    wire(*cell, L::met3, kMet3Wire, Point(columnX(1), rootY), Point(rootOutX, rootY));
+    const Coord outX = frame.x0 + tile::centreX;
+    const Coord spineY = frame.rootBase + height + kBufferSpineY;
+    const Coord rootY = frame.y0 + frame.plan.rootY;
+    via(cell, Met1, outX, spineY);
+    wire(cell, L::met2, kMet2Wire, Point(outX, spineY), Point(outX, rootY));
+    via(cell, Met2, outX, rootY);
+    wire(cell, L::met3, kMet3Wire, Point(columnX(1), rootY), Point(outX, rootY));
+}
 
-    // trunk: each run on its column, with a jog from its parent's column; a run that starts at
-    // a trunk buffer is fed from that buffer's output and its parent ends at the buffer's input
-    const Coord trunkInX = x0 + kTrunkSite * site + kInputX;
-    const Coord trunkOutX = x0 + kTrunkSite * site + kBufferSpineTap;
-    std::vector<Coord> extendTo(plan.wires.size());
-    for (size_t index = 0; index < plan.wires.size(); ++index) {
-        const Wire& w = plan.wires[index];
+// A trunk buffer between a run and its parent: the parent's column goes on to the buffer's
+// input, and the buffer's output comes back to the run's column at its branch point
+void drawTrunkBuffer(Cell& cell, const Frame& frame, Coord base, Coord parentX, Coord x,
+                     Coord from) {
+    const Coord inX = frame.x0 + kTrunkSite * site + kInputX;
+    const Coord outX = frame.x0 + kTrunkSite * site + kBufferSpineTap;
+    const Coord outY = base + height + kBufferSpineY;
+
+    // input: up to met2, then a met3 jog from the parent's column
+    const Point in = stack(cell, Li, Met2, inX, base + height + kInputY, +1);
+    const Coord feedY = gtl::y(in) + kStackStep - 100;
+    wire(cell, L::met2, kMet2Wire, in, Point(inX, feedY));
+    via(cell, Met2, inX, feedY);
+    wire(cell, L::met3, kMet3Wire, Point(parentX, feedY), Point(inX, feedY));
+    via(cell, Met2, parentX, feedY);
+    wire(cell, L::met2, kTrunkWire, Point(parentX, from), Point(parentX, feedY));
+
+    // output: from the spine to a met3 jog back to the run's column
+    via(cell, Met1, outX, outY);
+    wire(cell, L::met2, 2 * kMet2PadY, Point(outX, outY), Point(outX + kStackStep, outY));
+    via(cell, Met2, outX + kStackStep, outY);
+    wire(cell, L::met3, kMet3Wire, Point(x, outY), Point(outX + kStackStep, outY));
+    via(cell, Met2, x, outY);
+    wire(cell, L::met2, kTrunkWire, Point(x, outY), Point(x, from));
+}
+
+// The trunk's runs on their columns, the jogs between them and the feeds into the tiles;
+// returns each tile's trunk length
+std::vector<Coord> drawTrunk(Cell& cell, const Frame& frame) {
+    const Plan& plan = frame.plan;
+    for (const Wire& w : plan.wires) {
         const Coord x = columnX(w.track);
-        Coord from = y0 + w.from;
-        const Coord to = y0 + w.to;
-        if (w.parent >= 0 && plan.wires[w.parent].net != w.net) {
-            // a trunk buffer between parent and run, in the tile above the branch point
-            const Coord base = y0 + trunkSlot.at(w.net) * kPitch;
-            const Coord inY = base + height + kInputY;
-            const Coord outY = base + height + kBufferSpineY;
-            const Point in = stack(*cell, Li, Met2, trunkInX, inY, +1);
-            const Coord feedY = gtl::y(in) + kStackStep - 100;
-            wire(*cell, L::met2, kMet2Wire, in, Point(trunkInX, feedY));
-            via(*cell, Met2, trunkInX, feedY);
+        const Coord from = frame.y0 + w.from;
+        const Coord to = frame.y0 + w.to;
+        if (w.parent >= 0) {
             const Coord parentX = columnX(plan.wires[w.parent].track);
-            wire(*cell, L::met3, kMet3Wire, Point(parentX, feedY), Point(trunkInX, feedY));
-            via(*cell, Met2, parentX, feedY);
-            wire(*cell, L::met2, kTrunkWire, Point(parentX, from), Point(parentX, feedY));
-            via(*cell, Met1, trunkOutX, outY);
-            wire(*cell, L::met2, 2 * kMet2PadY, Point(trunkOutX, outY),
-                 Point(trunkOutX + kStackStep, outY));
-            via(*cell, Met2, trunkOutX + kStackStep, outY);
-            wire(*cell, L::met3, kMet3Wire, Point(x, outY), Point(trunkOutX + kStackStep, outY));
-            via(*cell, Met2, x, outY);
-            wire(*cell, L::met2, kTrunkWire, Point(x, outY), Point(x, from));
-        } else if (w.parent >= 0 && plan.wires[w.parent].track != w.track) {
-            const Coord parentX = columnX(plan.wires[w.parent].track);
-            wire(*cell, L::met3, kMet3Wire, Point(parentX, from), Point(x, from));
-            via(*cell, Met2, parentX, from);
+            if (plan.wires[w.parent].net != w.net) {
+                const Coord base = frame.y0 + frame.trunkSlot.at(w.net) * kPitch;
+                drawTrunkBuffer(cell, frame, base, parentX, x, from);
+            } else if (parentX != x) {
+                wire(cell, L::met3, kMet3Wire, Point(parentX, from), Point(x, from));
+                via(cell, Met2, parentX, from);
+            }
         }
-        via(*cell, Met2, x, from);
-        wire(*cell, L::met2, kTrunkWire, Point(x, from), Point(x, to));
-        via(*cell, Met2, x, to);
+        via(cell, Met2, x, from);
+        wire(cell, L::met2, kTrunkWire, Point(x, from), Point(x, to));
+        via(cell, Met2, x, to);
     }
 
-    // feeds: from the last column to each tile's pair input
+    // feeds from the last column to each tile's pair input
     for (const Tile& t : plan.tiles) {
-        const Coord y = y0 + t.y;
-        wire(*cell, L::met3, kMet3Wire, Point(columnX(plan.wires[t.feed].track), y),
-             Point(x0 + tile::pairInputX, y));
+        const Coord y = frame.y0 + t.y;
+        wire(cell, L::met3, kMet3Wire, Point(columnX(plan.wires[t.feed].track), y),
+             Point(frame.x0 + tile::pairInputX, y));
     }
 
-    // Trunk lengths from the root's output via to each pair's input via, along the plan's runs
-    // and the jogs between columns. The detour through a trunk buffer is the same at every
-    // buffer of a level and is left out.
+    // Lengths from the root's output via to each pair's input via, along the plan's runs and
+    // the jogs between columns. The detour through a trunk buffer is the same at every buffer
+    // of a level and is left out.
+    const Coord rootRise = plan.rootY - (frame.rootSlot * kPitch + height + kBufferSpineY);
+    const Coord rootRun = frame.x0 + tile::centreX - columnX(1);
+    std::vector<Coord> lengths;
     for (const Tile& t : plan.tiles) {
-        Coord length = (rootY - (rootBase + height + kBufferSpineY)) + (rootOutX - columnX(1)) +
-                       (x0 + tile::pairInputX - columnX(plan.wires[t.feed].track));
+        Coord length = rootRise + rootRun +
+                       (frame.x0 + tile::pairInputX - columnX(plan.wires[t.feed].track));
         for (int index = t.feed; index != -1; index = plan.wires[index].parent) {
             const Wire& w = plan.wires[index];
             length += std::abs(w.to - w.from);
-            if (w.parent >= 0) length += std::abs(columnX(plan.wires[w.parent].track) - columnX(w.track));
+            if (w.parent >= 0)
+                length += std::abs(columnX(plan.wires[w.parent].track) - columnX(w.track));
         }
-        result.trunk.push_back(length);
+        lengths.push_back(length);
     }
+    return lengths;
+}
 
-    // Supply straps over both row ends, on met2 tied to their rails. VPWR and VGND have a met4
-    // strap above, their pin, tied to the met2 at every rail through a met3 patch beside the
-    // rail (below VPWR rails, above VGND rails), where no met3 wire passes.
+// Supply straps over both row ends, on met2 tied to their rails. VPWR and VGND have a met4
+// strap above, their pin, tied to the met2 at every rail through a met3 patch beside the rail
+// (below VPWR rails, above VGND rails), where no met3 wire passes.
+void drawSupplies(Cell& cell, const Frame& frame) {
     const Coord strapOver = kPatchOffset + kPatchHalf + 100;
-    const Coord railsFrom = y0 - strapOver;
-    const Coord railsTo = y0 + stackHeight + strapOver;
+    const Coord railsFrom = frame.y0 - strapOver;
+    const Coord railsTo = frame.y0 + frame.stackHeight + strapOver;
     struct Strap {
         Coord x;
         const char* net;
@@ -501,66 +541,92 @@ Clkfan clkfan(int outputs, bool cutView) {
                                        {kLeftVpwrq, "VPWRQ"}, {kRightVpwr, "VPWR"},
                                        {kRightVgnd, "VGND"}};
     for (const Strap& strap : straps) {
-        const Rect shape = box(x0 + strap.x, railsFrom, x0 + strap.x + kStrap, railsTo);
+        const Rect shape = box(frame.x0 + strap.x, railsFrom, frame.x0 + strap.x + kStrap, railsTo);
         const std::string net = strap.net;
         const bool quiet = net == "VPWRQ";
-        cell->add(L::met2, shape);
+        cell.add(L::met2, shape);
         if (!quiet)
-            cells::addPin(*cell, net, PinDirection::Inout,
+            cells::addPin(cell, net, PinDirection::Inout,
                           net == "VGND" ? PinUse::Ground : PinUse::Power, "met4", shape);
-        for (int slot = 0; slot <= slots; ++slot) {
+
+        // rails of the strap's net, slot by slot
+        for (int slot = 0; slot <= frame.slots; ++slot) {
             std::vector<Coord> rails;
             if (net == "VPWR") rails = {0};
-            if (slot < slots && net == "VGND") rails = {height, 3 * height};
-            if (slot < slots && quiet) rails = {2 * height};
+            if (slot < frame.slots && net == "VGND") rails = {height, 3 * height};
+            if (slot < frame.slots && quiet) rails = {2 * height};
             for (Coord rail : rails) {
-                const Coord y = y0 + slot * kPitch + rail;
-                cutRow(*cell, L::via, R::via, R::viaSpace,
+                const Coord y = frame.y0 + slot * kPitch + rail;
+                cutRow(cell, L::via, R::via, R::viaSpace,
                        box(left(shape) + R::met2OverViaEnd, y - cells::row::met1RailHalf,
                            right(shape) - R::met2OverViaEnd, y + cells::row::met1RailHalf));
                 if (quiet) continue;
                 const Coord patchY = net == "VPWR" ? y - kPatchOffset : y + kPatchOffset;
-                cell->add(L::via2, cut(L::via2, left(shape) + kStrap / 4, patchY));
-                cell->add(L::via3, cut(L::via3, right(shape) - kStrap / 4, patchY));
-                cell->add(L::met3, box(left(shape), patchY - kPatchHalf, right(shape),
-                                       patchY + kPatchHalf));
+                cell.add(L::via2, cut(L::via2, left(shape) + kStrap / 4, patchY));
+                cell.add(L::via3, cut(L::via3, right(shape) - kStrap / 4, patchY));
+                cell.add(L::met3, box(left(shape), patchY - kPatchHalf, right(shape),
+                                      patchY + kPatchHalf));
             }
         }
     }
+}
 
-    // The supply joint: four met3 resistors from VPWR to VPWRQ beside the VPWR pin. VPWRQ
-    // is named on its strap at the joint. The cut view leaves out the resistor bodies and
-    // makes VPWRQ a port, for the extraction of its wiring.
-    const Rect quietLabel = box(x0 + kLeftVpwrq, rootBase + kJointHeights[0] - kJointWidth / 2,
-                                x0 + kLeftVpwrq + kStrap,
-                                rootBase + kJointHeights[3] + kJointWidth / 2);
+// The supply joint: four met3 resistors from VPWR to VPWRQ beside the VPWR pin, with VPWRQ
+// named on its strap at the joint. The cut view leaves out the resistor bodies and makes
+// VPWRQ a port, for the extraction of its wiring.
+void drawJoint(Cell& cell, const Frame& frame, bool cutView) {
+    const Rect quietLabel = box(frame.x0 + kLeftVpwrq,
+                                frame.rootBase + kJointHeights[0] - kJointWidth / 2,
+                                frame.x0 + kLeftVpwrq + kStrap,
+                                frame.rootBase + kJointHeights[3] + kJointWidth / 2);
     if (cutView)
-        cells::addPin(*cell, "VPWRQ", PinDirection::Inout, PinUse::Power, "met2", quietLabel);
+        cells::addPin(cell, "VPWRQ", PinDirection::Inout, PinUse::Power, "met2", quietLabel);
     else
-        cell->labels.push_back({"VPWRQ", "met2", quietLabel});
+        cell.labels.push_back({"VPWRQ", "met2", quietLabel});
+
     for (Coord height0 : kJointHeights) {
-        const Coord y = rootBase + height0;
-        const Coord fromX = x0 + kLeftVpwr + kStrap / 2;
-        const Coord toX = x0 + kLeftVpwrq + kStrap / 2;
-        via(*cell, Met2, fromX, y);
-        via(*cell, Met2, toX, y);
-        wire(*cell, L::met3, kJointWidth, Point(fromX, y), Point(toX, y));
-        const Rect marker = box(x0 + kMarkerFrom, y - kJointWidth / 2, x0 + kMarkerTo,
-                                y + kJointWidth / 2);
+        const Coord y = frame.rootBase + height0;
+        const Coord fromX = frame.x0 + kLeftVpwr + kStrap / 2;
+        const Coord toX = frame.x0 + kLeftVpwrq + kStrap / 2;
+        via(cell, Met2, fromX, y);
+        via(cell, Met2, toX, y);
+        wire(cell, L::met3, kJointWidth, Point(fromX, y), Point(toX, y));
+        const Rect marker = box(frame.x0 + kMarkerFrom, y - kJointWidth / 2,
+                                frame.x0 + kMarkerTo, y + kJointWidth / 2);
         if (cutView) {
-            cell->cut(L::met3, marker);
+            cell.cut(L::met3, marker);
             continue;
         }
-        cell->add(L::met3Res, marker);
+        cell.add(L::met3Res, marker);
         Device resistor;
-        resistor.name = "R" + std::to_string(cell->devices.size() + 1);
+        resistor.name = "R" + std::to_string(cell.devices.size() + 1);
         resistor.kind = sky130::device::met3Resistor;
         resistor.width = kJointWidth;
         resistor.length = kMarkerTo - kMarkerFrom;
         resistor.type = DeviceType::Resistor;
-        cell->devices.push_back(resistor);
+        cell.devices.push_back(resistor);
     }
+}
 
+}  // namespace
+
+Clkfan clkfan(int outputs, bool cutView) {
+    const Frame frame = frameOf(outputs);
+    auto cell = std::make_shared<Cell>();
+    cell->name = cutView ? frame.name + "_cut" : frame.name;
+    cell->cellClass = CellClass::Block;
+    cell->boundary = box(0, 0, frame.width, frame.y0 + frame.stackHeight + kEndMargin);
+    cell->add(L::prBoundary, cell->boundary);
+
+    Clkfan result;
+    result.plan = frame.plan;
+    result.outputs = placeTiles(*cell, frame);
+    drawInput(*cell, frame);
+    result.trunk = drawTrunk(*cell, frame);
+    drawSupplies(*cell, frame);
+    drawJoint(*cell, frame, cutView);
+
+    // ports in the order of the schematic
     std::vector<std::string> order = {"CLK"};
     for (int k = 0; k < outputs; ++k) order.push_back("CLKOUT[" + std::to_string(k) + "]");
     order.push_back("VPWR");

@@ -30,7 +30,6 @@ You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 k
     make netcheck   # extracted netlists against the generator's device manifests
     make macro      # the macro, its halo test cell and its cut view
     make macro-extract  # the macro's netlist with wiring resistance (doc/macro.rst)
-    make macro-netcheck # that netlist against the macro's manifest, resistors included
     make markers    # each metal3 resistor of that netlist against the kit's sheet resistance
     make char       # characterise every cell at every corner in ngspice
     make liberty    # write build/lib from the characterisation results
@@ -59,7 +58,7 @@ The generator is compiled through ccache, with its cache in `build/ccache` and p
 | build/lib/gbhv__CORNER.lib | Liberty at tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60, committed in `lib/` |
 | build/verilog/CELL.v | functional model with typical delays, committed in `verilog/` |
 
-`make netcheck` runs `signoff extract` and then `char/netcheck.py`, which fails when an extracted device is missing or extra, is not a g5v0d10v5 device, has L under 0.5 um, or is split in two, when a diode's area and perimeter lack the 1E12 and 1E6 scale factors, and when a kit resistor's count, W or L differs from the manifest. `make roundtrip` XORs every conducting and cut layer of the GDS that Magic writes from the .mag against the generator's GDS, and compares Magic's extraction of both with netgen. Implant and marker layers are not compared, because Magic draws them again by its own rules.
+`make netcheck` runs `signoff extract` and `make macro-extract`, and then `char/netcheck.py` on every cell and the macro, which fails when an extracted device is missing or extra, is not a g5v0d10v5 device, has L under 0.5 um, or is split in two, when a diode's area and perimeter lack the 1E12 and 1E6 scale factors, and when a kit resistor's count, W or L differs from the manifest. `make roundtrip` XORs every conducting and cut layer of the GDS that Magic writes from the .mag against the generator's GDS, and compares Magic's extraction of both with netgen. Implant and marker layers are not compared, because Magic draws them again by its own rules.
 
 `make char` simulates the extracted netlists, never the schematics, at the three corners of the specification. The cells with devices are extracted with their wiring, contact and poly resistance (`parasitics = "rc"`), so the Liberty carries it. `make wiring` compares each logic cell's rc delay with its C-only delay against the project's target of 5%. The definitions, index values and run times are in `doc/characterisation.rst`. Sign-off's arcs check simulates the Liberty figures again in fresh ngspice runs of the same netlists: each delay and transition table at one grid point and at any sharp bend (within 5% or 2 ps), and each pin capacitance, the three leakage states and each pin's rise plus fall internal energy (within a factor of 1.35). The project keeps no second simulation of those figures. The values between grid points are covered by the interpolation study in `doc/characterisation.rst`.
 

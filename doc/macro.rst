@@ -48,7 +48,7 @@ gds/gbhv__clkfan_N_halo.gds           the macro with row cells against all four 
 gds/gbhv__clkfan_N_cut.gds            the macro without its resistor bodies, for extraction
 ====================================  =============================================================
 
-N must be 8 times a power of two, because a tile holds four outputs and the trunk splits in two at every level. N = 16 is signed off. Larger trees build (``gridbuffer macro OUT --outputs 64``) and are not signed off.
+N must be 8 times a power of two, because a tile holds four outputs and the trunk splits in two at every level. N = 16 is signed off. Larger trees build (``gridbuffer macro OUT --outputs 64``) and are not signed off. The 64-output macro passed signoff's drc, and its lvs against a schematic written for that one run and not kept, at the commit that added this sentence.
 
 Tiles
 -----

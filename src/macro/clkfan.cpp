@@ -480,10 +480,16 @@ void drawTrunkBuffer(Cell& cell, const Frame& frame, Coord base, Coord parentX, 
 // returns each tile's trunk length
 std::vector<Coord> drawTrunk(Cell& cell, const Frame& frame) {
     const Plan& plan = frame.plan;
-    for (const Wire& w : plan.wires) {
+    std::vector<bool> feeds(plan.wires.size(), false);
+    for (const Tile& t : plan.tiles) feeds[t.feed] = true;
+    for (size_t index = 0; index < plan.wires.size(); ++index) {
+        const Wire& w = plan.wires[index];
         const Coord x = columnX(w.track);
         const Coord from = frame.y0 + w.from;
         const Coord to = frame.y0 + w.to;
+
+        // a via wherever a met3 jog meets the column, and none left alone on a run's end
+        bool jogged = w.parent < 0;
         if (w.parent >= 0) {
             const Coord parentX = columnX(plan.wires[w.parent].track);
             if (plan.wires[w.parent].net != w.net) {
@@ -492,11 +498,12 @@ std::vector<Coord> drawTrunk(Cell& cell, const Frame& frame) {
             } else if (parentX != x) {
                 wire(cell, L::met3, kMet3Wire, Point(parentX, from), Point(x, from));
                 via(cell, Met2, parentX, from);
+                jogged = true;
             }
         }
-        via(cell, Met2, x, from);
+        if (jogged) via(cell, Met2, x, from);
         wire(cell, L::met2, kTrunkWire, Point(x, from), Point(x, to));
-        via(cell, Met2, x, to);
+        if (feeds[index]) via(cell, Met2, x, to);
     }
 
     // feeds from the last column to each tile's pair input

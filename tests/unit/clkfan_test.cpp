@@ -230,6 +230,26 @@ TEST(ClkfanWires, OutputsAndTrunksAreEqual) {
     EXPECT_EQ(built(16).trunk.size(), 4u);
 }
 
+// A via2 left alone on a run's end has only its met3 pad, under the kit's least met3 area
+TEST(ClkfanWires, NoMet3PieceUnderTheLeastArea) {
+    constexpr long long leastArea = 240000;  // 0.24 um2 (met3.6), in nm2
+    for (int outputs : {16, 64, 128}) {
+        SCOPED_TRACE(outputs);
+        const auto layers = flatten(*built(outputs).cell);
+        long long smallest = -1;
+        int pieces = 0;
+        for (const Polygon& piece : polygons(layerOf(layers, L::met3))) {
+            const long long area = gtl::area(piece);
+            if (smallest < 0 || area < smallest) smallest = area;
+            ++pieces;
+            EXPECT_GE(area, leastArea) << "met3 piece at " << formatMicrons(gtl::x(*piece.begin()))
+                                       << ", " << formatMicrons(gtl::y(*piece.begin()));
+        }
+        std::cout << outputs << " outputs: " << pieces << " met3 pieces, the smallest "
+                  << double(smallest) / 1e6 << " um2\n";
+    }
+}
+
 TEST(ClkfanWires, OutputPiecesLieOnTheirLayers) {
     const macro::Clkfan& fan = built(16);
     const Cell& cell = *fan.cell;

@@ -6,7 +6,7 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: all deps generator cells macro macro-extract markers lef unit pytest \
   extract netcheck char liberty verilog views roundtrip platform block blockcheck picture \
-  macro-picture wiring test clean
+  macro-picture wiring skew-dcd test clean
 
 CORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
 TYPICAL := tt_025C_3v30
@@ -61,6 +61,10 @@ macro-extract: macro
 markers: macro-extract
 	$(PYTHON) char/marker_check.py $(MACRO_BUILD)/$(MACRO).spice --expect 4
 
+# the tables of doc/skew_dcd.rst, from the last signoff run of signoff/clkfan.toml
+skew-dcd:
+	$(PYTHON) benches/skew_dcd_report.py
+
 # refresh the committed LEF from a new build
 lef: cells macro
 	cp $(BUILD)/lef/*.lef lef/
@@ -72,7 +76,7 @@ unit: generator
 # tests of the project's own checks and measurements
 pytest: cells
 	@echo "== pytest"; start=$$(date +%s); \
-	  $(PYTHON) -m pytest -q -p no:cacheprovider tests/char tests/roundtrip tests/sizing tests/blocks && \
+	  $(PYTHON) -m pytest -q -p no:cacheprovider tests/char tests/roundtrip tests/sizing tests/blocks tests/benches && \
 	  echo "== pytest took $$(($$(date +%s) - start)) s"
 
 extract: cells

@@ -21,9 +21,11 @@ Xf2 mid OUT2 VGND VGND VPWR VPWR gbhv__clkbuf_16
 Xf3 mid OUT3 VGND VGND VPWR VPWR gbhv__clkbuf_16
 .ends gbhv__clkfan_16_tile
 
-* root: the input clkbuf_8 on the quiet supply
+* root: the input clkbuf_8 on the quiet supply, and the antenna diode on CLK, an N+
+* diffusion 1.2 x 0.75 um in the substrate
 .subckt gbhv__clkfan_16_root CLK TRUNK VGND VPWRQ
 Xin CLK TRUNK VGND VGND VPWRQ VPWRQ gbhv__clkbuf_8
+XD0 VGND CLK sky130_fd_pr__diode_pw2nd_11v0 area=0.9 perim=3.9
 .ends gbhv__clkfan_16_root
 
 * the macro: the root drives the four tiles' branches through the trunk, and the supplies

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13), row 29 from the cells' wiring resistance (issue 14), rows 30 to 32 from the clock buffers' extracted path, its mismatch and the wiring of clkbuf_16 (issue 15), rows 33 to 36 from the review of the last leaf cells in *Design review of the architecture* (its rows 25 and 26) and the repair issue that followed (issue 22), and rows 37 to 39 from the macro's layout (issue 16), row 37 being row 19 of *Design review of the architecture*. You can repeat the checks named here with ``signoff run signoff/gbhv.toml`` and, for the macro, ``signoff run signoff/clkfan.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
+This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13), row 29 from the cells' wiring resistance (issue 14), rows 30 to 32 from the clock buffers' extracted path, its mismatch and the wiring of clkbuf_16 (issue 15), rows 33 to 36 from the review of the last leaf cells in *Design review of the architecture* (its rows 25 and 26) and the repair issue that followed (issue 22), rows 37 to 39 from the macro's layout (issue 16), row 37 being row 19 of *Design review of the architecture*, and rows 40 to 43 from the input diode and the benches of the specification (issue 17), which also settle rows 6, 10, 15 and 17 of *Design review of the architecture*. You can repeat the checks named here with ``signoff run signoff/gbhv.toml`` and, for the macro, ``signoff run signoff/clkfan.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
 
 .. list-table::
    :header-rows: 1
@@ -207,6 +207,26 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - low
      - None yet. The difference is written down in doc/macro.rst. The quiet supply's benefit is no specification row.
      - No test applies.
+   * - 40
+     - The macro's input needs an antenna diode, and a diode whose area and perimeter lack the 1E12 and 1E6 scale factors, as Magic wrote them before the kit's fix, would simulate as a diode 1E12 times too small, and LVS, which reads the layout, would not see it.
+     - medium
+     - The generator draws a sky130_fd_pr__diode_pw2nd_11v0 of 0.9 um2 and 3.9 um under the kit's diode marker on CLK, in a four-site cell of the root tile's row 1, and records it in the manifest. Magic's resistance extraction takes the diode, so the macro keeps ``parasitics = "rc"`` and the Elmore fallback of *Design review of the architecture*, row 10, is not needed.
+     - ``make netcheck`` compares the macro's diode with the manifest. The fault tests/faults/unscaled_diode.patch rewrites the diode line of the macro's netlist without the factors, and signoff's faults check requires ``make netcheck`` to fail and print ``area=9e-13 perimeter=3.9e-06, drawn area=0.9 um2 perimeter=3.9 um``. The unit test ``ClkfanDiode.OneDiodeUnderItsMarkersOnClk`` checks the marker, implants, well spacing and the via onto CLK, and ``Mag.DiodeMarkerMakesThickOxideDiode`` the Magic types.
+   * - 41
+     - The bench with the characteriser's solver settings took 556 s a run on the extracted macro at tt, with 11,722 Newton iterations, so the 35 runs of a sign-off would take about 2.7 hours of two-core CI. Every transistor's body lies on a node of the extracted well, whose junctions converge slowly at ngspice's default gmin, and a 0 V source on VGND made KLU's factors a third larger.
+     - high
+     - The bench sets ``gmin=1e-9`` and uses node 0 as the macro's VGND. A run takes 72 to 84 s, and every figure at tt moved by at most 0.02 ps. Tying every body to its source instead moved the insertion delay by 6.2 ps at tt, and shorting the supply wiring moved it by 46 ps at ss.
+     - The solver table of doc/skew_dcd.rst (*Settings and run time*), and the step times that ``.ci/run`` prints.
+   * - 42
+     - The measured period must land inside the run with 1 ns to spare at every output and corner (*Design review of the architecture*, rows 6, 15 and 17), and nothing else checks the bench's own skew, distortion and insertion figures.
+     - medium
+     - The bench measures the first period of an 8.5 ns run, which agrees with the second period within 0.04 ps at tt, and prints the spare time of the run. Known-answer cases replace the macro by ideal sources whose edges are moved by known amounts.
+     - The row ``window`` of signoff/clkfan.toml (at least 1000 ps at every corner), the period table of doc/skew_dcd.rst, and tests/benches/test_tree.py (known skew, distortion with either sign, insertion, slew and spare within 0.1 ps, worst values in both orders, a stuck output).
+   * - 43
+     - The tables of doc/skew_dcd.rst are written from signoff's report and values, so a missing corner, a sample short or a garbled value would leave a wrong table.
+     - low
+     - ``benches/skew_dcd_report.py`` fails on a row without a value at some corner, on fewer or more than 30 samples, on a repeated sample, on a value that is no finite number, on a report without its spec check and on a missing or garbled delay in the bench log.
+     - tests/benches/test_skew_dcd_report.py, with a mean, sigma and worst sample worked by hand and the worst sample first and last.
 
 The split-transistor fault is a fault of the specification rather than a review case. The patch tests/faults/split_hv_transistor.patch moves the thick-oxide edge across the nFET gate of gbhv__inv_1, so part of the device extracts as a thin-oxide transistor, and lvs must fail on it.
 

@@ -16,7 +16,7 @@ Ports
 =============  =========  =====  ===============================================================
 Port           Direction  Layer  Place
 =============  =========  =====  ===============================================================
-CLK            input      met3   left edge, 0.6 um long, at the root tile's input buffer
+CLK            input      met3   left edge, 0.6 um long, to the root tile's input buffer and diode
 CLKOUT[15:0]   output     met3   right edge, 0.6 um long, numbered up the stack
 VPWR           power      met4   two straps 1 um wide over the height of the rows, at both row ends
 VGND           ground     met4   two straps 1 um wide over the height of the rows, at both row ends
@@ -68,7 +68,14 @@ The two clkbuf_8 in rows 1 and 2 are a mirrored pair with joined inputs and outp
 
 Each output leaves its driver at the middle of the driver's met1 output spine. The left driver's wire runs right on met3 to just short of the centre line, jogs up on met2 by 0.7 um and runs on to the right edge. The right driver's wire runs left to just past the centre line, jogs up by 1.74 um and runs back to the right edge. Its run to the edge starts 1.04 um further right than the left driver's, and its longer jog makes that up, so every output's wire is 39.135 um long from its driver's output via to the macro's edge. Row 3 is the mirror image of row 0.
 
-The root tile has the same rows. Its row 1 holds the input clkbuf_8, and its other rows hold taps and fill.
+The root tile has the same rows. Its row 1 holds the input clkbuf_8 and the input diode, and its other rows hold taps and fill.
+
+Input diode
+-----------
+
+CLK carries an antenna diode to VGND, because its met3 runs over long distances to thick-oxide gates. It is a sky130_fd_pr__diode_pw2nd_11v0, an N+ diffusion of 1.2 x 0.75 um (0.9 um2, 3.9 um of perimeter) in the substrate, with the kit's diode marker (GDS 81/23) drawn exactly over it. It sits in the nFET zone of the root tile's row 1, at sites 14 to 17, in a cell of its own (gbhv__clkfan_16_diode) that is a four-site fill cell with the diffusion added, so the row's nsdm, hvi and hvntm cover it as they cover the nFETs. Its contacts are strapped on li1 to the height of the input buffer's pin, where a via stack lands on CLK's met3 wire, 9.96 um from the macro's left edge.
+
+The schematic gives the diode in the root subcircuit (``XD0 VGND CLK sky130_fd_pr__diode_pw2nd_11v0 area=0.9 perim=3.9``), and the manifest lists it with ``area_um2`` 0.9 and ``perimeter_um`` 3.9. Magic's resistance extraction of the cut view handles the diode, so the macro keeps ``parasitics = "rc"`` and needs no C-only fallback. The extracted netlist gives the diode's area and perimeter in the model's units, um2 and um, which are the values in m2 and m times 1E12 and 1E6, and ``make netcheck`` fails a diode whose figures are not the drawn ones in those units. The fault ``tests/faults/unscaled_diode.patch`` makes ``char/macro_rc.py`` write the diode line without those factors, as Magic did before the kit's fix (*Changes in support of correctly reading and extracting the SkyWater I/O cells*, item 6), and signoff's faults check requires ``make netcheck`` to fail on it and to print the diode's extracted and drawn values.
 
 Trunk
 -----
@@ -125,4 +132,4 @@ signoff/clkfan.toml names the result as the macro's ``extracted`` netlist, so si
 Sign-off
 --------
 
-``signoff run signoff/clkfan.toml`` judges the macro and its halo test cell. The schematic ``cells/gbhv__clkfan_16.spice`` is written by hand as root, branch and tile subcircuits of the library cells and the four resistors. drc, lvs, pex, lef and the committed LEF pass, and the fault ``tests/faults/removed_m3_marker.patch``, which leaves one marker out so that its strap shorts VPWRQ to VPWR, must fail lvs. The specification's rows (skew, distortion, insertion and output transition, at five corners and over 30 mismatch samples) stay on the pending list until the benches are written, and so do the input diode and its fault.
+``signoff run signoff/clkfan.toml`` judges the macro and its halo test cell. The schematic ``cells/gbhv__clkfan_16.spice`` is written by hand as root, branch and tile subcircuits of the library cells and the four resistors. drc, lvs, pex, lef and the committed LEF pass. The fault ``tests/faults/removed_m3_marker.patch``, which leaves one marker out so that its strap shorts VPWRQ to VPWR, must fail lvs, and the fault ``tests/faults/unscaled_diode.patch`` must make ``make netcheck`` fail. The specification's rows (skew, distortion, insertion and output transition, at five corners and over 30 mismatch samples) are simulated on the extracted netlist with ``benches/tree.sp``, as doc/skew_dcd.rst describes.

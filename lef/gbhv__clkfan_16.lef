@@ -232,6 +232,7 @@ MACRO gbhv__clkfan_16
       RECT 23.775 35.545 24.145 35.865 ;
       RECT 24.815 35.545 25.185 35.865 ;
       RECT 37.850 35.545 38.620 35.865 ;
+      RECT 10.375 42.605 10.745 43.325 ;
       RECT 19.255 42.605 19.625 43.325 ;
       RECT 24.295 43.685 24.665 44.005 ;
       RECT 24.330 44.005 24.630 44.610 ;

@@ -303,10 +303,53 @@ std::vector<OutputWire> drawTile(Cell& tile, const Parts& parts, Coord pinX, boo
     return outputs;
 }
 
-// The root tile: the input buffer in row 1, taps and fill elsewhere
-void drawRoot(Cell& root, const Parts& parts) {
+// The input diode: a fill-like row cell with an N+ diffusion in the nFET zone, where the
+// row's nsdm, hvi and hvntm already lie, and li1 from its contacts up to the height of the
+// input buffer's pin, where CLK's via stack lands
+constexpr int kDiodeSite = 14;
+constexpr int kDiodeSites = 4;
+constexpr Coord kDiodeWidth = 1200;
+constexpr Coord kDiodeLiHalf = 145;
+
+Coord diodeX() { return kDiodeSite * site + kDiodeSites * site / 2; }
+
+std::shared_ptr<Cell> inputDiode(const std::string& name) {
+    auto cell = std::make_shared<Cell>(cells::rowCell(name, kDiodeSites, cells::RowKind::Fill));
+    const Coord cx = kDiodeSites * site / 2;
+    const Rect diffusion = box(cx - kDiodeWidth / 2, cells::row::nDiffBottom, cx + kDiodeWidth / 2,
+                               cells::row::nDiffTop);
+    cell->add(L::diff, diffusion);
+    cell->add(L::diodeMarker, diffusion);
+
+    // contacts along the diffusion, li1 over them and up to the via stack
+    const Coord cy = (bottom(diffusion) + top(diffusion)) / 2 / kGrid * kGrid;
+    const Rect contacts = box(left(diffusion) + R::diffOverLiconEnd, cy - R::licon / 2,
+                              right(diffusion) - R::diffOverLiconEnd, cy + R::licon / 2);
+    cutRow(*cell, L::licon, R::licon, R::liconSpace, contacts);
+    cell->add(L::li1, box(left(diffusion), cy - kDiodeLiHalf, right(diffusion), cy + kDiodeLiHalf));
+    cell->add(L::li1, box(cx - kDiodeLiHalf, cy, cx + kDiodeLiHalf, kInputY + kDiodeLiHalf));
+
+    Device diode;
+    diode.name = "D0";
+    diode.kind = sky130::device::nDiode;
+    diode.type = DeviceType::Diode;
+    diode.area = (long long)(right(diffusion) - left(diffusion)) * (top(diffusion) - bottom(diffusion));
+    diode.perimeter = 2 * (right(diffusion) - left(diffusion) + top(diffusion) - bottom(diffusion));
+    cell->devices.push_back(diode);
+    return cell;
+}
+
+// The root tile: the input buffer in row 1 with the input diode left of it, taps and fill
+// elsewhere
+void drawRoot(Cell& root, const Parts& parts, const std::shared_ptr<const Cell>& diode) {
+    std::vector<Slot> inputRow = quietRow(parts, true, false);
+    const auto first = inputRow.begin() + (kDiodeSite - 1);
+    for (auto slot = first; slot != first + kDiodeSites; ++slot)
+        if (slot->cell != parts.fill) throw std::logic_error(root.name + ": no room for the diode");
+    inputRow.erase(first + 1, first + kDiodeSites);
+    first->cell = diode;
     placeRow(root, 0, driverRow(parts, false));
-    placeRow(root, 1, quietRow(parts, true, false));
+    placeRow(root, 1, inputRow);
     placeRow(root, 2, quietRow(parts, false, false));
     placeRow(root, 3, driverRow(parts, false));
 }
@@ -405,7 +448,7 @@ std::vector<OutputWire> placeTiles(Cell& cell, const Frame& frame) {
         drawTile(*trunkTile, parts, frame.pinX, true);
     }
     auto root = makeTile("_root");
-    drawRoot(*root, parts);
+    drawRoot(*root, parts, inputDiode(frame.name + "_diode"));
 
     // place the tiles, numbering their outputs up the stack, and the root tile
     std::vector<OutputWire> outputs;
@@ -437,6 +480,7 @@ void drawInput(Cell& cell, const Frame& frame) {
     const Coord inX = frame.x0 + tile::pairInputX;
     const Coord clkY = frame.rootBase + height + kInputY + 2 * kStackStep;
     stack(cell, Li, Met3, inX, frame.rootBase + height + kInputY, +1);
+    stack(cell, Li, Met3, frame.x0 + diodeX(), frame.rootBase + height + kInputY, +1);
     wire(cell, L::met3, kMet3Wire, Point(0, clkY), Point(inX, clkY));
     cells::addPin(cell, "CLK", PinDirection::Input, PinUse::Signal, "met3",
                   box(0, clkY - kMet3Wire / 2, kPinLength, clkY + kMet3Wire / 2));

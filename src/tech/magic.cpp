@@ -36,7 +36,8 @@ const MagicCut* magicCut(const std::string& type) {
     static const MagicCut via3{rule::via3, rule::via3Space, rule::met3OverVia3};
     if (type == "mvndiffc" || type == "mvpdiffc" || type == "mvnsubdiffcont" ||
         type == "mvpsubdiffcont" || type == "ndiffc" || type == "pdiffc" ||
-        type == "nsubdiffcont" || type == "psubdiffcont" || type == "polycont")
+        type == "nsubdiffcont" || type == "psubdiffcont" || type == "polycont" ||
+        type == "mvndiodec")
         return &licon;
     if (type == "viali") return &mcon;
     if (type == "via1") return &via;
@@ -64,6 +65,7 @@ std::vector<MagicPaint> magicPaint(const std::map<LayerKey, Region>& layers, con
     const Region via3 = layerOf(layers, layer::via3);
     const Region met4 = layerOf(layers, layer::met4);
     const Region nwell = layerOf(layers, layer::nwell);
+    const Region marker = layerOf(layers, layer::diodeMarker);
 
     std::vector<MagicPaint> paint;
     // Split a region by implant and by the thick-oxide marker; thin types get no prefix
@@ -79,13 +81,17 @@ std::vector<MagicPaint> magicPaint(const std::map<LayerKey, Region>& layers, con
     paint.push_back({"nwell", nwell});
     paint.push_back({"pwell", without(pwell, nwell)});
 
-    // active plane: gates, contacts, diffusion, taps, poly
+    // active plane: gates, contacts, diodes, diffusion, taps, poly
     const Region gates = both(poly, diff);
     byImplant(gates, "nmos", "pmos");
-    byImplant(both(licon, diff), "ndiffc", "pdiffc");
+    const Region diode = without(both(both(both(diff, marker), nsdm), hvi), poly);
+    const Region plainDiff = without(diff, diode);
+    paint.push_back({"mvndiodec", both(licon, diode)});
+    paint.push_back({"mvndiode", without(diode, licon)});
+    byImplant(both(licon, plainDiff), "ndiffc", "pdiffc");
     byImplant(both(licon, tap), "nsubdiffcont", "psubdiffcont");
     paint.push_back({"polycont", without(without(both(licon, poly), diff), tap)});
-    byImplant(without(without(diff, poly), licon), "ndiff", "pdiff");
+    byImplant(without(without(plainDiff, poly), licon), "ndiff", "pdiff");
     byImplant(without(tap, licon), "nsubdiff", "psubdiff");
     paint.push_back({"poly", without(without(poly, diff), licon)});
 

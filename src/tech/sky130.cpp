@@ -24,6 +24,7 @@ const std::vector<LayerInfo>& drawnLayers() {
         {"met3.pin", layer::met3Pin},       {"met3.res", layer::met3Res},
         {"via3.drawing", layer::via3},      {"met4.drawing", layer::met4},
         {"met4.label", layer::met4Label},   {"met4.pin", layer::met4Pin},
+        {"areaid.diode", layer::diodeMarker},
         {"prBoundary.boundary", layer::prBoundary},
     };
     return layers;

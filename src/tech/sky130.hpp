@@ -47,6 +47,8 @@ constexpr LayerKey met3Label{70, 5};
 constexpr LayerKey met3Pin{70, 16};
 // the kit's metal3 resistor marker, which makes the met3 under it a res_generic_m3
 constexpr LayerKey met3Res{70, 13};
+// the kit's diode marker, which makes the diffusion under it a diode
+constexpr LayerKey diodeMarker{81, 23};
 constexpr LayerKey via3{70, 44};
 constexpr LayerKey met4{71, 20};
 constexpr LayerKey met4Label{71, 5};
@@ -85,6 +87,7 @@ namespace device {
 inline const std::string nfet = "sky130_fd_pr__nfet_g5v0d10v5";
 inline const std::string pfet = "sky130_fd_pr__pfet_g5v0d10v5";
 inline const std::string met3Resistor = "sky130_fd_pr__res_generic_m3";
+inline const std::string nDiode = "sky130_fd_pr__diode_pw2nd_11v0";
 }  // namespace device
 
 // Rule values in nm, named after the kit's rule numbers
@@ -95,6 +98,7 @@ constexpr Coord tapWidth = 150;               // difftap.1
 constexpr Coord mvNDiffToNwell = 340;         // difftap.9
 constexpr Coord nwellOverMvPDiff = 330;       // difftap.17
 constexpr Coord mvDiffSpace = 300;            // difftap.15a
+constexpr Coord mvDiffToTap = 270;            // difftap.3
 // poly
 constexpr Coord mvGateLength = 500;           // poly.13
 constexpr Coord polyOverGate = 130;           // poly.8

@@ -427,6 +427,60 @@ TEST(ClkfanResistors, FourMetal3Resistors) {
     for (const Rect& marker : markers) EXPECT_FALSE(overlaps(cutMet3, marker));
 }
 
+// Input diode
+
+void collectDevices(const Cell& cell, std::vector<Device>& devices) {
+    devices.insert(devices.end(), cell.devices.begin(), cell.devices.end());
+    for (const auto& instance : cell.instances) collectDevices(*instance.cell, devices);
+}
+
+TEST(ClkfanDiode, OneDiodeUnderItsMarkersOnClk) {
+    const Cell& cell = *built(16).cell;
+    std::vector<Device> devices;
+    collectDevices(cell, devices);
+    std::vector<Device> diodes;
+    for (const Device& device : devices)
+        if (device.type == DeviceType::Diode) diodes.push_back(device);
+    ASSERT_EQ(diodes.size(), 1u);
+    EXPECT_EQ(diodes[0].kind, sky130::device::nDiode);
+
+    // the marker is one rectangle of the recorded area and perimeter, all of it diffusion
+    const auto layers = flatten(cell);
+    const std::vector<Rect> markers = rectangles(layerOf(layers, L::diodeMarker));
+    ASSERT_EQ(markers.size(), 1u);
+    const Rect& marker = markers[0];
+    const Coord w = right(marker) - left(marker);
+    const Coord h = top(marker) - bottom(marker);
+    std::cout << "diode " << formatMicrons(w) << " x " << formatMicrons(h) << " um at ("
+              << formatMicrons(left(marker)) << ", " << formatMicrons(bottom(marker)) << ")\n";
+    EXPECT_EQ((long long)w * h, diodes[0].area);
+    EXPECT_EQ(2 * (w + h), diodes[0].perimeter);
+    EXPECT_TRUE(covers(layerOf(layers, L::diff), marker));
+
+    // N+ and thick oxide over it, hvntm round it, and no n-well within difftap.9
+    EXPECT_TRUE(covers(layerOf(layers, L::nsdm), marker));
+    EXPECT_TRUE(covers(layerOf(layers, L::hvi), marker));
+    const Coord hvntm = sky130::rule::hvntmOverNDiff;
+    EXPECT_TRUE(covers(layerOf(layers, L::hvntm), box(left(marker) - hvntm, bottom(marker) - hvntm,
+                                                      right(marker) + hvntm, top(marker) + hvntm)));
+    const Coord space = sky130::rule::mvNDiffToNwell;
+    EXPECT_FALSE(overlaps(layerOf(layers, L::nwell),
+                          box(left(marker) - space + kGrid, bottom(marker) - space + kGrid,
+                              right(marker) + space - kGrid, top(marker) + space - kGrid)));
+
+    // a via2 above the diode lands on CLK's met3 wire, which reaches the pin
+    const Port* clk = cell.findPort("CLK");
+    ASSERT_NE(clk, nullptr);
+    const Rect& pin = clk->shapes.at(0);
+    const Coord clkY = (bottom(pin) + top(pin)) / 2;
+    bool landed = false;
+    for (const Rect& cut : rectangles(layerOf(layers, L::via2)))
+        if (left(cut) >= left(marker) && right(cut) <= right(marker) &&
+            bottom(cut) < clkY && top(cut) > clkY)
+            landed = covers(layerOf(layers, L::met3), box(0, bottom(cut), right(cut), top(cut)));
+    EXPECT_TRUE(landed);
+}
+
 // LEF
 
 TEST(ClkfanLef, BlockAbstract) {

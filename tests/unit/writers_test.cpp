@@ -192,6 +192,24 @@ TEST(Mag, ThinOxideGetsThinTypes) {
     EXPECT_NE(mag.find("<< nmos >>\nrect 100 0 120 100\n"), std::string::npos);
 }
 
+TEST(Mag, DiodeMarkerMakesThickOxideDiode) {
+    Cell cell;
+    cell.name = "diode";
+    cell.boundary = box(0, 0, 2000, 1000);
+    cell.add(sky130::layer::diff, box(0, 0, 2000, 500));
+    cell.add(sky130::layer::licon, box(200, 165, 370, 335));
+    cell.add(sky130::layer::licon, box(1200, 165, 1370, 335));
+    cell.add(sky130::layer::diodeMarker, box(0, 0, 1000, 500));
+    cell.add(sky130::layer::nsdm, box(0, -200, 2000, 700));
+    cell.add(sky130::layer::hvi, box(0, -200, 2000, 700));
+    const std::string mag = writers::magLayout(cell);
+    // the marked half is a diode with its contact, the other half plain diffusion
+    EXPECT_NE(mag.find("<< mvndiode >>\n"), std::string::npos);
+    EXPECT_NE(mag.find("<< mvndiodec >>\nrect 40 33 74 67\n"), std::string::npos);
+    EXPECT_NE(mag.find("<< mvndiffc >>\nrect 240 33 274 67\n"), std::string::npos);
+    EXPECT_NE(mag.find("<< mvndiff >>\n"), std::string::npos);
+}
+
 TEST(Manifest, ListsEveryFinger) {
     const std::string json = writers::deviceManifest(*cells::inv4());
     EXPECT_NE(json.find("\"cell\": \"gbhv__inv_4\""), std::string::npos);

@@ -4,7 +4,7 @@ gridbuffer is a thick-oxide standard-cell library for SKY130 (library prefix `gb
 
 ## Macro
 
-gbhv__clkfan_16 (48.96 x 89.54 um) drives 16 balanced outputs from one clock input through three stages: the input clkbuf_8, four mirrored pairs of clkbuf_8 and sixteen clkbuf_16. The input and pair buffers run from a quiet supply that joins VPWR through four metal3 resistors. Its ports are CLK and CLKOUT[15:0] on met3 and VPWR and VGND on met4, and its LEF is `lef/gbhv__clkfan_16.lef`. The tiles, trunk, supplies, halo and extraction are described in `doc/macro.rst`.
+gbhv__clkfan_16 (48.96 x 89.54 um) drives 16 balanced outputs from one clock input through three stages: the input clkbuf_8, four mirrored pairs of clkbuf_8 and sixteen clkbuf_16. The input and pair buffers run from a quiet supply that joins VPWR through four metal3 resistors. Its ports are CLK and CLKOUT[15:0] on met3 and VPWR and VGND on met4, and CLK carries an antenna diode to VGND. Its LEF is `lef/gbhv__clkfan_16.lef`. The tiles, trunk, supplies, diode, halo and extraction are described in `doc/macro.rst`, and its skew, duty-cycle distortion, insertion delay and output transition at five corners and under mismatch in `doc/skew_dcd.rst`.
 
 ## Cells
 
@@ -43,6 +43,7 @@ You need the machine's EDA tools (Magic, Netgen, KLayout, ngspice), the SKY130 k
     make blockcheck # routed instances against the netlist, taps against the tap policy
     make picture    # draw doc/fanout.png from the routed GDS with KLayout
     make macro-picture  # draw doc/clkfan_16.png from the macro's GDS
+    make skew-dcd   # write the tables of doc/skew_dcd.rst from the last signoff run of signoff/clkfan.toml
 
 The generator is compiled through ccache, with its cache in `build/ccache` and paths taken relative to the checkout. A copy of the checkout with its `build/` folder, such as the copy in which sign-off plants each fault, then compiles only the sources that differ.
 
@@ -70,7 +71,7 @@ The generator is compiled through ccache, with its cache in `build/ccache` and p
 
 `signoff run signoff/gbhv.toml` judges every cell: DRC in the kit's KLayout deck and Magic's full rules, abutment in every flip, LVS against the hand-written schematics, extraction, the LEF abstracts, originality against the kit's cells, each cell's logic in ngspice against its Verilog and Liberty function, the Liberty files against OpenSTA, Yosys and fresh ngspice runs, the routed block fanout (all row cells used as now drawn, DRC and LVS of its GDS), the committed LEF, Liberty and Verilog against a rebuild, the area goal and the planted faults in `tests/faults`. Only a last line of **SIGNOFF PASS** means the cells of the configuration are signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The rows of `signoff/pending` that start with `gridbuffer:` or `clkfan:` are parts of the specification that are not built yet (cells, the macro, studies and faults). Signoff does not judge them under `signoff/gbhv.toml`, so that run can end in SIGNOFF PASS while they stand. `make test` prints the list at the end of every run, and no release is cut while it holds a row.
 
-`signoff run signoff/clkfan.toml` judges the macro and its halo test cell: DRC, LVS against the hand-written schematic, the netlist with wiring resistance that `make macro-extract` builds, the LEF, the committed LEF against a rebuild, the specification's rows at five corners and over mismatch, and the removed-marker fault. It ends in SIGNOFF OPEN while the rows of the benches and the input diode stand in `signoff/pending`.
+`signoff run signoff/clkfan.toml` judges the macro and its halo test cell: DRC, LVS against the hand-written schematic, the netlist with wiring resistance that `make macro-extract` builds, the LEF, the committed LEF against a rebuild, the specification's rows at five corners and over 30 mismatch samples with the bench `benches/tree.sp`, the removed-marker fault (lvs) and the unscaled-diode fault (`make netcheck`).
 
 The files `signoff/gbhv.limits.toml` and `signoff/clkfan.limits.toml` are the locked specification. Never edit them. `signoff/pending` may only lose or narrow rows as parts are built.
 
@@ -81,6 +82,7 @@ The files `signoff/gbhv.limits.toml` and `signoff/clkfan.limits.toml` are the lo
 | src/ | the generator: geometry, SKY130 layers, rules and Magic types, cell builders, the macro and its tree plan, GDS, .mag, LEF and manifest writers |
 | cells/ | hand-written schematics of the cells, the macro and its halo test cell |
 | char/ | the extracted-netlist check, the characteriser, the Liberty and Verilog writers, the wiring study, the Liberty shift study, the macro's extraction (`char/macro/`, `macro_rc.py`) and its resistor check |
+| benches/tree.sp, benches/skew_dcd_report.py | the macro's bench of the specification, and the script that writes the tables of doc/skew_dcd.rst |
 | benches/sizing/ | the five-corner distortion study of the clock buffers, on schematics and extracted layouts, and their mismatch runs |
 | platform/ | the OpenROAD-flow-scripts platform gbhv and the script that assembles it |
 | blocks/ | the routed block fanout (netlist and pin places from `write_sources.py`, constraints, flow settings) and the instance and tap check |

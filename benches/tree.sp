@@ -1,14 +1,7 @@
 gbhv__clkfan_16 skew, duty-cycle distortion, insertion delay and output transition
 
-* The deck measures one clock period, the first after the operating point unless the
-* parameter period says otherwise, and prints in ps:
-*   skew_ps       largest spread of the outputs' 50% arrival times, over both edges
-*   dcd_ps        largest |output high time - CLK high time|, over the outputs
-*   insertion_ps  mean CLK to output delay, over the outputs and both edges
-*   slew_ps       slowest 20 to 80% output transition
-*   spare_ps      end of the run less the end of the last output edge
-
-* defaults for a run by hand; signoff gives vdd and the corner
+* defaults for a run by hand, where signoff gives vdd; period = 2 measures the second
+* clock period
 .param vdd=3.3
 .param period=1
 .param stop_ns=8.5
@@ -18,7 +11,7 @@ VPWR VPWR 0 {vdd}
 VCLK CLK 0 PULSE(0 {vdd} 0.5n 333.333p 333.333p 4.666667n 10n)
 
 * The macro's VGND is node 0 itself. The substrate capacitance of every piece of wiring ends
-* on VGND, and as a node of its own behind a 0 V source it made KLU's factors a third larger.
+* on VGND, and as a node of its own behind a 0 V source it gave KLU's factors 29% more fill-in.
 Xdut CLK out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14
 + out15 VPWR 0 gbhv__clkfan_16
 

@@ -31,12 +31,12 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - A buffer path balanced for equal rise and fall at tt shows about +20 ps of duty-cycle distortion at sf and -20 ps at fs in a lumped probe, because the first inverter's switching point moves by about 127 mV between the skewed corners. The first sizing (pFET twice the nFET) gives over 50 ps at tt. Either way the 15 ps limit fails.
      - medium
      - The clock cells are sized for the smallest worst-case distortion over all five corners, on schematics, before clkbuf_8 is drawn. The limit stays, and a miss after three recorded attempts is listed.
-     - The five-corner schematic study in doc/sizing.rst. The first sizing gave 55.5 ps at tt and 76.6 ps at sf. The chosen sizing gives at most 4.7 ps at any corner (-4.7 ps at ss) with the kit's ngspice settings, from ``benches/sizing/sizing.py --only chosen``. Not built yet: the trim on the extracted path and the dcd spec rows, with the macro's benches.
+     - The five-corner schematic study in doc/sizing.rst. The first sizing gave 55.5 ps at tt and 76.6 ps at sf. The chosen sizing gives at most 4.7 ps at any corner (-4.7 ps at ss) with the kit's ngspice settings, from ``benches/sizing/sizing.py --only chosen``. The trim on the extracted path is row 30, and the dcd rows of the extracted macro give at most 5.9 ps at any corner (doc/skew_dcd.rst).
    * - 5
      - The planned stretch row for the quiet supply put ripple on VPWR. Because all final drivers sit on VPWR, skew moves the same with or without the split, even with the marker fault planted. A separate source on VPWRQ would drive about 29 A through the 12 mohm straps.
      - medium
      - VPWRQ is an internal net joined to VPWR at a star point beside the VPWR pin, and it has no LEF pin. The stretch row is dropped until a second layout with the branch stages on VPWR can be compared.
-     - Not built yet: LVS of the macro with VPWRQ as an internal net.
+     - signoff's lvs of the macro, with VPWRQ labelled and no port, and the fault tests/faults/removed_m3_marker.patch (rows 37 to 39).
    * - 6
      - One 40 ns transient of a stand-in macro netlist (820 devices, lumped C) took 57 to 76 s. Five corners and 30 mismatch samples then cost about 2,600 s of one thread (22 minutes on 2 cores), which takes CI past its 60-minute budget.
      - high
@@ -61,7 +61,7 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - A C-only extraction, which the kit suggests for cells with diodes, leaves out the trunk's resistance, so the skew row cannot see it.
      - medium
      - The macro is extracted with "rc". If Magic fails on the diode, "c" is used, the fallback is written down, and an Elmore bound checked against one ngspice run covers the trunk.
-     - signoff's pex check of the macro on its netlist with wiring resistance (13,772 resistors), which ``make macro-extract`` builds because Magic fails on the metal3 resistors (row 38). Not built yet: the input diode, and the Elmore check if the diode forces "c".
+     - signoff's pex check of the macro on its netlist with wiring resistance (13,787 resistors, the input diode included), which ``make macro-extract`` builds because Magic fails on the metal3 resistors (row 38). Magic's resistance extraction takes the diode (row 40), so no fallback and no Elmore bound are needed, and the spec rows simulate the trunk's resistance (doc/skew_dcd.rst).
    * - 11
      - The macro's rows 1 and 2 have n-wells on VPWRQ. When a VPWR row cell is placed against the macro at its tile edge, the two wells overlap by 0.38 um and join VPWR to VPWRQ without passing the star point. Any gap under 2.38 um also breaks the 2.0 um spacing between HV n-wells, and the macro is signed off alone, so no check reports it.
      - high
@@ -91,7 +91,7 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - A diode's scale factors cannot be judged from Magic's raw output. Magic 8.3.629 wrote the diode of a kit cell as area=4.347e+11 and perim=2.64e+06 with the kit's technology file, and as area=0.4347 and perim=2.64 from a scratch copy without the factors. A fault planted in the technology file therefore says nothing about the netlist that is characterised.
      - medium
      - The extracted-netlist check reads only build/extracted/CELL.spice, the netlist that is characterised, and wants the area in um2 and the perimeter in um within 1%. The unscaled-diode fault is planted, as planned, by rewriting the diode lines of that netlist.
-     - pytest cases nc_diode_scaled and nc_diode_unscaled in tests/char. Not built yet: the diode and its fault.
+     - pytest cases nc_diode_scaled and nc_diode_unscaled in tests/char, and the macro's input diode with its fault tests/faults/unscaled_diode.patch, which ``make netcheck`` must fail (row 40).
    * - 17
      - Leakage taken at ngspice's default gmin of 1e-12 S is mostly the conductance that ngspice adds at every node. gbhv__inv_1 with A high gave 10.9 pW at tt, against 0.032 pW with gmin at 1e-15 S, and the ff corner at -40 C gave about 13 pW in both states for the same reason.
      - low
@@ -161,12 +161,12 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - The sizing path with the extracted gbhv__clkbuf_8 in place of its schematic (clkbuf_16 still a schematic) gave -11.8 ps of distortion at tt, -17.8 at ss, -2.0 at ff, -13.2 at sf and -10.3 at fs, against at most 4.2 ps on schematics, so ss was past the 15 ps row. With both buffers drawn and extracted rc, the schematic optimum gave -12.3, -16.2, -3.1, -15.8 and -8.8 ps, and the mean insertion delay at ss grew from 958 to 1229 ps for the rising edge.
      - high
      - Both clock buffers were trimmed on the rc-extracted path in three recorded attempts. The third (clkbuf_8 output pFET 1.175 um, clkbuf_16 first stage 0.635/1.18 um and output stage 0.45/1.2 um) gives -2.1, -3.7, 4.2, -3.2 and -1.0 ps, within the project's 8 ps target at every corner.
-     - ``benches/sizing/sizing.py --extracted``, whose tables are in doc/sizing.rst with every attempt and the command that made it. CI does not run the path. The macro's dcd rows will judge the distortion with the wires once its benches are written.
+     - ``benches/sizing/sizing.py --extracted``, whose tables are in doc/sizing.rst with every attempt and the command that made it. CI does not run the path. The macro's dcd rows judge the distortion with the wires, at most 5.9 ps at any corner (doc/skew_dcd.rst).
    * - 31
      - The architecture's probe put mismatch at a distortion sigma of about 2 ps and a skew sigma of about 1 ps over 30 samples at tt. On the trimmed path with both buffers extracted rc, 30 samples gave a distortion sigma of 4.48 ps with its mean 3.0 ps below the nominal figure (worst sample -11.14 ps), and an output skew of 4.18 ps on average with five samples past the project's stretch target of 5 ps (worst 6.53 ps), with no wires in the path.
      - medium
      - None in the cells. Every sample is inside the specification's mismatch rows (25 ps and 30 ps). The stretch target of 5 ps of skew is likely to be missed by the macro, whose wires add to the skew.
-     - ``benches/sizing/mismatch.py``, with fixed seeds, whose table is in doc/sizing.rst. The macro's mismatch rows will judge the figures with the wires once its benches are written.
+     - ``benches/sizing/mismatch.py``, with fixed seeds, whose table is in doc/sizing.rst. The macro's mismatch rows judge the figures with the wires: its skew is 6.04 ps on average and 8.32 ps in the worst sample, past the stretch target of 5 ps in 27 of 30 samples, and its distortion at most 8.62 ps (doc/skew_dcd.rst).
    * - 32
      - gbhv__clkbuf_16, drawn with the same straps as the other cells, misses the project's wiring target of 5%. At its middle point at tt (0.2 ns, 0.16 pF) the rc netlist's rising delay is 5.97% and its falling delay 5.43% longer than the C-only netlist's. The trimmed gbhv__clkbuf_8 gives +5.00% on its rising delay, at the edge of the target.
      - low
@@ -213,7 +213,7 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - The generator draws a sky130_fd_pr__diode_pw2nd_11v0 of 0.9 um2 and 3.9 um under the kit's diode marker on CLK, in a four-site cell of the root tile's row 1, and records it in the manifest. Magic's resistance extraction takes the diode, so the macro keeps ``parasitics = "rc"`` and the Elmore fallback of *Design review of the architecture*, row 10, is not needed.
      - ``make netcheck`` compares the macro's diode with the manifest. The fault tests/faults/unscaled_diode.patch rewrites the diode line of the macro's netlist without the factors, and signoff's faults check requires ``make netcheck`` to fail and print ``area=9e-13 perimeter=3.9e-06, drawn area=0.9 um2 perimeter=3.9 um``. The unit test ``ClkfanDiode.OneDiodeUnderItsMarkersOnClk`` checks the marker, implants, well spacing and the via onto CLK, and ``Mag.DiodeMarkerMakesThickOxideDiode`` the Magic types.
    * - 41
-     - The bench with the characteriser's solver settings took 556 s a run on the extracted macro at tt, with 11,722 Newton iterations, so the 35 runs of a sign-off would take about 2.7 hours of two-core CI. Every transistor's body lies on a node of the extracted well, whose junctions converge slowly at ngspice's default gmin, and a 0 V source on VGND made KLU's factors a third larger.
+     - The bench with the characteriser's solver settings took 556 s a run on the extracted macro at tt, with 11,722 Newton iterations, so the 35 runs of a sign-off would take about 2.7 hours of two-core CI. Every transistor's body lies on a node of the extracted well, whose junctions converge slowly at ngspice's default gmin, and a 0 V source on VGND gave KLU's factors 29% more fill-in.
      - high
      - The bench sets ``gmin=1e-9`` and uses node 0 as the macro's VGND. A run takes 72 to 84 s, and every figure at tt moved by at most 0.02 ps. Tying every body to its source instead moved the insertion delay by 6.2 ps at tt, and shorting the supply wiring moved it by 46 ps at ss.
      - The solver table of doc/skew_dcd.rst (*Settings and run time*), and the step times that ``.ci/run`` prints.

@@ -127,7 +127,7 @@ The macro is signed off on a netlist with wiring resistance. Magic 8.3.629, whic
 2. ``signoff extract char/macro/c_only.toml`` extracts the whole layout without wiring resistance, which gives the four resistors as Magic sees them.
 3. ``char/macro_rc.py`` puts the four resistors between the cut view's VPWR and VPWRQ ports and makes VPWRQ an inner node. It fails unless it finds exactly as many resistors as the manifest lists, each between VPWR and VPWRQ with its W and L.
 
-signoff/clkfan.toml names the result as the macro's ``extracted`` netlist, so signoff's pex check matches it with the schematic and compares its capacitance with Magic's. It holds 984 transistors, 13,772 wiring resistors and 862 fF of wiring capacitance (``signoff run signoff/clkfan.toml --only pex``). The resistors join the VPWR port node, which Magic places at a VPWR label in the middle of the straps, about 6 um above the joint. The netlist therefore leaves out about 0.2 ohm of strap that the quiet supply shares with the drivers in the layout. ``make netcheck`` compares the netlist with the manifest, resistors included.
+signoff/clkfan.toml names the result as the macro's ``extracted`` netlist, so signoff's pex check matches it with the schematic and compares its capacitance with Magic's. It holds 984 transistors, the input diode, 13,787 wiring resistors and 862 fF of wiring capacitance (``signoff run signoff/clkfan.toml``, pex). The resistors join the VPWR port node, which Magic places at a VPWR label in the middle of the straps, about 6 um above the joint. The netlist therefore leaves out about 0.2 ohm of strap that the quiet supply shares with the drivers in the layout. ``make netcheck`` compares the netlist with the manifest, resistors included.
 
 Sign-off
 --------

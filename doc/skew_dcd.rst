@@ -34,7 +34,7 @@ Settings and run time
 
 The bench runs with ``.option klu pivrel=0.1 trtol=0.003 gmin=1e-9``, a 200 ps step limit, and the macro's VGND as node 0. Its stop time is 8.5 ns.
 
-The first version of the bench, with the characteriser's settings (``.option klu pivrel=0.1 trtol=0.003``) and a 0 V source on VGND, took 556 s for one run at tt. It needed 11,722 Newton iterations for 1,020 time points. The extracted netlist puts every transistor's body on a node of its own in the well or the substrate, reached through the resistance of the extracted well, and with ngspice's default gmin of 1e-12 S the body junctions kept Newton from converging in few iterations. A gmin of 1e-9 S across every junction, and VGND as node 0 rather than a node of its own behind a 0 V source, cut the run to 84 s and 2,137 iterations. Every substrate capacitance of the netlist ends on VGND, and that node alone made KLU's factors a third larger. These runs were made by hand with ngspice 45 on copies of the deck that ``signoff sim signoff/clkfan.toml tree`` wrote, with a stop of 9 ns, on one thread each, beside four to five other such runs on an eight-core machine. The copies were not kept.
+The first version of the bench, with the characteriser's settings (``.option klu pivrel=0.1 trtol=0.003``) and a 0 V source on VGND, took 556 s for one run at tt. It needed 11,722 Newton iterations for 1,020 time points. The extracted netlist puts every transistor's body on a node of its own in the well or the substrate, reached through the resistance of the extracted well. A gmin of 1e-9 S across every junction, in place of ngspice's default of 1e-12 S, and VGND as node 0 rather than a node of its own behind a 0 V source, cut the run to 84 s and 2,137 iterations. Every substrate capacitance of the netlist ends on VGND, and with VGND as a node of its own KLU's factors held 309,290 fill-in entries against 239,744. The runs below point to the body junctions as the cause of the many iterations, because tying each body to its transistor's source converged as fast. These runs were made by hand with ngspice 45 on copies of the deck that ``signoff sim signoff/clkfan.toml tree`` wrote, with a stop of 9 ns, on one thread each, beside four to five other such runs on an eight-core machine. The copies were not kept.
 
 .. list-table:: Solver settings at tt_025C_3v30
    :header-rows: 1

@@ -98,7 +98,6 @@ constexpr Coord tapWidth = 150;               // difftap.1
 constexpr Coord mvNDiffToNwell = 340;         // difftap.9
 constexpr Coord nwellOverMvPDiff = 330;       // difftap.17
 constexpr Coord mvDiffSpace = 300;            // difftap.15a
-constexpr Coord mvDiffToTap = 270;            // difftap.3
 // poly
 constexpr Coord mvGateLength = 500;           // poly.13
 constexpr Coord polyOverGate = 130;           // poly.8

@@ -75,20 +75,16 @@ def test_worst_sample_in_either_order(order):
     assert stats["worst"] == 2.5 and stats["worst_sample"] == worst + 1
 
 
-def test_a_missing_corner_fails(tmp_path):
+@pytest.mark.parametrize("dropped, message", [
+    (["slew", "ff_n40C_3v60"], "row slew has no value at ff_n40C_3v60"),
+    (["dcd_mismatch", "tt_025C_3v30 sample 4"], "row dcd_mismatch has 29 samples, not 30"),
+])
+def test_a_dropped_value_fails(tmp_path, dropped, message):
     values, status = copy_case(tmp_path)
-    rewrite(values, lambda lines: [line for line in lines if line[:2] != ["slew", "ff_n40C_3v60"]])
+    rewrite(values, lambda lines: [line for line in lines if line[:2] != dropped])
     result = run(values, status, tmp_path)
     assert result.returncode != 0
-    assert "row slew has no value at ff_n40C_3v60" in result.stderr
-
-
-def test_twenty_nine_samples_fail(tmp_path):
-    values, status = copy_case(tmp_path)
-    rewrite(values, lambda lines: [line for line in lines if line[:2] != ["dcd_mismatch", "tt_025C_3v30 sample 4"]])
-    result = run(values, status, tmp_path)
-    assert result.returncode != 0
-    assert "29 samples, not 30" in result.stderr
+    assert message in result.stderr
 
 
 def test_a_repeated_sample_fails():

@@ -91,7 +91,7 @@ The window was checked at tt with the committed deck. ``signoff sim signoff/clkf
 
 The two agree within 0.04 ps, so the first period stands for the second. At ss the last output edge ends 1424 ps before the stop (``--corner ss_100C_3v00``), which is the least spare of the five corners.
 
-On one thread beside one other run, a corner run at tt took 75 s, a run at ss 72 s, and a mismatch sample 78 to 84 s (``signoff sim`` with ``--corner tt_025C_3v30 --samples 2 -j 2``, and the two commands above, each pinned with ``taskset``). The 35 runs of a sign-off therefore take about 23 minutes on two cores.
+Each pinned to a core of its own with ``taskset``, beside two or three other runs on other cores, a corner run at tt took 75 s, a run at ss 72 s, and a mismatch sample 78 to 84 s (``signoff sim`` with ``--corner tt_025C_3v30 --samples 2 -j 2``, and the two commands above). In ``.ci/run`` on two cores, signoff's spec check took 1584 s for the 35 runs at commit 2550a95 and 1601 s at commit 6d39338, each with another ``.ci/run`` on two other cores of the machine, and the whole ``signoff run signoff/clkfan.toml`` 1646 and 1653 s.
 
 Results
 -------
@@ -99,6 +99,11 @@ Results
 ``signoff run signoff/clkfan.toml`` on the tree of the commit that added this document ended in SIGNOFF PASS, with every row met at every corner and in every sample. ``make skew-dcd`` (``benches/skew_dcd_report.py``) wrote the tables below from that run's ``build/signoff/clkfan/report.json``, ``build/signoff/clkfan/spec/values.csv`` and the bench's log at tt. The design targets are signoff's stretch rows, which gate nothing.
 
 .. include:: skew_dcd_tables.inc
+
+Run to run
+----------
+
+Magic's resistance extraction of the cut view numbers the pieces of a net differently from run to run (the VPWR terminal of the same transistor was piece t540 in one run and t549 in another), and signoff's netlist merges resistors and spreads each net's capacitance over its pieces in the order of those names. The two ``.ci/run`` named above, on the same layout, gave netlists with 13,791 and 13,780 wiring resistors. Their figures at the corners differed by up to 0.35 ps (distortion at ss), with the insertion delay, skew and transition at ss within 0.26 ps. Their mismatch samples differed by up to 1.5 ps in one sample, while the 30 samples' means agreed within 0.06 ps and their sigmas within 0.11 ps. Why the samples differ more than the corners was not traced. Every margin to the limits is far wider than these differences.
 
 Misses
 ------

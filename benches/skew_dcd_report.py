@@ -62,7 +62,7 @@ def read_values(path):
         raise ReportError(f"{path}: no header row, where, value")
     values = {}
     for number, line in enumerate(lines[1:], 2):
-        if len(line) < 3:
+        if len(line) != 5:
             raise ReportError(f"{path}:{number}: {len(line)} fields, not 5")
         try:
             value = float(line[2])

@@ -103,6 +103,14 @@ def test_a_garbled_value_fails(tmp_path, garbled):
     assert "values.csv:" in result.stderr
 
 
+def test_a_short_line_fails(tmp_path):
+    values, status = copy_case(tmp_path)
+    rewrite(values, lambda lines: [line if line[:2] != ["slew", "tt_025C_3v30"] else line[:4] for line in lines])
+    result = run(values, status, tmp_path)
+    assert result.returncode != 0
+    assert "4 fields, not 5" in result.stderr
+
+
 def test_a_missing_file_fails(tmp_path):
     values, status = copy_case(tmp_path)
     values.unlink()

@@ -112,6 +112,14 @@ def same(a, b):
     return abs(a - b) <= SIZE_TOLERANCE_UM
 
 
+def same_kind(found, drawn):
+    return found.model == drawn.kind
+
+
+def same_size(found, drawn):
+    return same_kind(found, drawn) and same(found.width, drawn.width) and same(found.length, drawn.length)
+
+
 def within(found, drawn):
     return abs(found - drawn) <= DIODE_TOLERANCE * abs(drawn)
 
@@ -393,6 +401,28 @@ def find_pieces(pieces, target, measure):
     return None
 
 
+def take_matches(wanted, units, fits):
+    """[(wanted unit, the first extracted unit that fits it, or None)], each match taken out of units."""
+    pairs = []
+    for unit in wanted:
+        index = next((index for index, other in enumerate(units) if fits(other, unit)), None)
+        pairs.append((unit, None if index is None else units.pop(index)))
+    return pairs
+
+
+def not_in_manifest(found, units, label=""):
+    """A fault for each extracted device with units left over, naming how many where it has several."""
+    extra = {}
+    for unit in units:
+        extra[unit.name] = extra.get(unit.name, 0) + 1
+    faults = []
+    for device in found:
+        if device.name in extra:
+            share = f" ({extra[device.name]} of its {device.count} units)" if device.count > 1 else ""
+            faults.append(f"{label}{device.describe()} is extracted, but not in the manifest{share}")
+    return faults
+
+
 def compare_mos(drawn, found, net):
     faults = []
 
@@ -415,14 +445,7 @@ def compare_mos(drawn, found, net):
                    key=lambda unit: (unit.model, -unit.width, unit.length, unit.drain, unit.gate, unit.source, unit.bulk, unit.name))
 
     # match units of the same kind and size
-    left = []
-    for unit in wanted:
-        match = next((index for index, other in enumerate(units) if other.model == unit.kind
-                      and same(other.width, unit.width) and same(other.length, unit.length)), None)
-        if match is None:
-            left.append(unit)
-        else:
-            units.pop(match)
+    left = [unit for unit, match in take_matches(wanted, units, same_size) if match is None]
 
     # find fingers split across their width on the same terminals, or along their length under the same gate
     def terminals(unit):
@@ -462,12 +485,11 @@ def compare_mos(drawn, found, net):
 
     # pair what is left by polarity and width, then report the rest
     unpaired = []
-    for unit in missing:
-        match = next((other for other in units if polarity(other.model) == polarity(unit.kind) and same(other.width, unit.width)), None)
+    for unit, match in take_matches(missing, units, lambda other, unit: polarity(other.model) == polarity(unit.kind)
+                                    and same(other.width, unit.width)):
         if match is None:
             unpaired.append(unit)
         else:
-            units.remove(match)
             faults.append(f"{unit.describe()} is drawn, but the netlist has {match.describe()} in its place")
     lost = {}
     for unit in unpaired:
@@ -477,14 +499,7 @@ def compare_mos(drawn, found, net):
             count = lost[device.name]
             share = f"{count} of its {device.fingers} fingers {'is' if count == 1 else 'are'}" if device.fingers > 1 else "it is"
             faults.append(f"{device.describe()} is drawn, but {share} missing from the netlist")
-    extra = {}
-    for unit in units:
-        extra[unit.name] = extra.get(unit.name, 0) + 1
-    for device in found:
-        if device.name in extra:
-            share = f" ({extra[device.name]} of its {device.count} units)" if device.count > 1 else ""
-            faults.append(f"{device.describe()} is extracted, but not in the manifest{share}")
-    return faults
+    return faults + not_in_manifest(found, units)
 
 
 def compare_diodes(drawn, found):
@@ -493,25 +508,16 @@ def compare_diodes(drawn, found):
     units = sorted((unit for device in found for unit in [device] * device.count),
                    key=lambda unit: (unit.model, unit.area, unit.perimeter, unit.name))
 
-    # match diodes of the same kind, area and perimeter
-    left = []
-    for unit in wanted:
-        match = next((other for other in units if other.model == unit.kind and within(other.area, unit.area)
-                      and within(other.perimeter, unit.perimeter)), None)
-        if match is None:
-            left.append(unit)
-        else:
-            units.remove(match)
-
-    # pair the rest by kind, then report what has no partner
-    for unit in left:
-        match = next((other for other in units if other.model == unit.kind), None)
+    # match diodes of the same kind, area and perimeter, then pair the rest by kind
+    left = [unit for unit, match in take_matches(wanted, units, lambda other, unit: other.model == unit.kind
+                                                 and within(other.area, unit.area)
+                                                 and within(other.perimeter, unit.perimeter)) if match is None]
+    for unit, match in take_matches(left, units, same_kind):
         if match is None:
             faults.append(f"diode {unit.name} ({unit.kind} area={unit.area:g} um2 perimeter={unit.perimeter:g} um) is missing from the netlist")
-            continue
-        units.remove(match)
-        faults.append(f"diode {unit.name} ({unit.kind}) is extracted as {match.name} with area={match.area:g} perimeter={match.perimeter:g},"
-                      f" drawn area={unit.area:g} um2 perimeter={unit.perimeter:g} um")
+        else:
+            faults.append(f"diode {unit.name} ({unit.kind}) is extracted as {match.name} with area={match.area:g} perimeter={match.perimeter:g},"
+                          f" drawn area={unit.area:g} um2 perimeter={unit.perimeter:g} um")
     for unit in units:
         faults.append(f"diode {unit.name} ({unit.model} area={unit.area:g} perimeter={unit.perimeter:g}) is not in the manifest")
     return faults
@@ -523,31 +529,15 @@ def compare_resistors(drawn, found):
     units = sorted((unit for device in found for unit in [device] * device.count),
                    key=lambda unit: (unit.model, unit.width, unit.length, unit.name))
 
-    # match resistors of the same kind, width and length
-    left = []
-    for unit in wanted:
-        match = next((index for index, other in enumerate(units) if other.model == unit.kind
-                      and same(other.width, unit.width) and same(other.length, unit.length)), None)
-        if match is None:
-            left.append(unit)
-        else:
-            units.pop(match)
-
-    # pair the rest by kind, then report what has no partner
-    for unit in left:
-        match = next((index for index, other in enumerate(units) if other.model == unit.kind), None)
+    # match resistors of the same kind, width and length, then pair the rest by kind
+    left = [unit for unit, match in take_matches(wanted, units, same_size) if match is None]
+    for unit, match in take_matches(left, units, same_kind):
         if match is None:
             faults.append(f"resistor {unit.describe()} is drawn, but it is missing from the netlist")
         else:
-            faults.append(f"resistor {unit.describe()} is drawn, but the netlist has {units.pop(match).describe()} in its place")
-    extra = {}
-    for unit in units:
-        extra[unit.name] = extra.get(unit.name, 0) + 1
-    for device in sorted(found, key=lambda device: (device.model, device.width, device.length, device.name)):
-        if device.name in extra:
-            share = f" ({extra[device.name]} of its {device.count} units)" if device.count > 1 else ""
-            faults.append(f"resistor {device.describe()} is extracted, but not in the manifest{share}")
-    return faults
+            faults.append(f"resistor {unit.describe()} is drawn, but the netlist has {match.describe()} in its place")
+    found = sorted(found, key=lambda device: (device.model, device.width, device.length, device.name))
+    return faults + not_in_manifest(found, units, "resistor ")
 
 
 def check_cell(cell, manifests, netlists):

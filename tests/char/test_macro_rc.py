@@ -52,34 +52,18 @@ def test_fewer_resistors_than_drawn_fail(tmp_path):
     assert not out.exists()
 
 
-def test_more_resistors_than_drawn_fail(tmp_path):
-    devices = edited(tmp_path, CASES / "devices.spice", "Rfloat0",
-                     "R9 VPWR vpwrq sky130_fd_pr__res_generic_m3 w=0.5 l=0.6\nRfloat0")
-    result, _ = run(tmp_path, devices=devices)
+@pytest.mark.parametrize("which, old, new, message", [
+    ("devices", "Rfloat0", "R9 VPWR vpwrq sky130_fd_pr__res_generic_m3 w=0.5 l=0.6\nRfloat0", "holds 3"),
+    ("devices", "R3 VPWR vpwrq", "R3 VPWR VGND", "R3 joins VPWR and VGND"),
+    ("devices", "R3 VPWR vpwrq sky130_fd_pr__res_generic_m3 w=0.5 l=0.6",
+     "R3 VPWR vpwrq sky130_fd_pr__res_generic_m3 w=0.5", "R3 lacks its w or l"),
+    ("wiring", "+ VPWRQ\n", "", "must name VPWR and VPWRQ once each"),
+], ids=["more resistors than drawn", "resistor on other nets", "resistor without length", "wiring without quiet port"])
+def test_edited_input_fails(tmp_path, which, old, new, message):
+    path = edited(tmp_path, CASES / f"{which}.spice", old, new)
+    result, _ = run(tmp_path, **{which: path})
     assert result.returncode == 1
-    assert "holds 3" in result.stderr
-
-
-def test_resistor_on_other_nets_fails(tmp_path):
-    devices = edited(tmp_path, CASES / "devices.spice", "R3 VPWR vpwrq", "R3 VPWR VGND")
-    result, _ = run(tmp_path, devices=devices)
-    assert result.returncode == 1
-    assert "R3 joins VPWR and VGND" in result.stderr
-
-
-def test_resistor_without_length_fails(tmp_path):
-    devices = edited(tmp_path, CASES / "devices.spice", "R3 VPWR vpwrq sky130_fd_pr__res_generic_m3 w=0.5 l=0.6",
-                     "R3 VPWR vpwrq sky130_fd_pr__res_generic_m3 w=0.5")
-    result, _ = run(tmp_path, devices=devices)
-    assert result.returncode == 1
-    assert "R3 lacks its w or l" in result.stderr
-
-
-def test_wiring_without_quiet_port_fails(tmp_path):
-    wiring = edited(tmp_path, CASES / "wiring.spice", "+ VPWRQ\n", "")
-    result, _ = run(tmp_path, wiring=wiring)
-    assert result.returncode == 1
-    assert "must name VPWR and VPWRQ once each" in result.stderr
+    assert message in result.stderr
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):

@@ -1,0 +1,165 @@
+"""Committed Verilog models in Icarus"""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+MODELS = ROOT / "verilog"
+TYPICAL = ROOT / "lib" / "gbhv__tt_025C_3v30.lib"
+CASES = ROOT / "tests" / "cases" / "char" / "verilog"
+VALUES = ("0", "1", "x", "z")
+
+sys.path.insert(0, str(ROOT / "char"))
+import liberty  # noqa: E402
+
+
+class BenchError(Exception):
+    """A model that the bench cannot compile, run or read."""
+
+
+def library_cells():
+    return {cell.name(): cell for cell in liberty.parse(TYPICAL.read_text()).find("cell")}
+
+
+def ports(text):
+    """Module name, inputs and outputs of one model."""
+    module = re.search(r"^module\s+(\w+)\s*\(", text, re.M)
+    if not module:
+        raise BenchError("no module header")
+    inputs = re.findall(r"^\s*input\s+(\w+)\s*;", text, re.M)
+    outputs = re.findall(r"^\s*output\s+(\w+)\s*;", text, re.M)
+    return module.group(1), inputs, outputs
+
+
+def expected(function, value):
+    """Liberty function of one input A at 0 or 1."""
+    if not re.fullmatch(r"[A!*+() ]+", function):
+        raise BenchError(f"function {function!r} is not a function of A alone")
+    text = function.replace("!", " not ").replace("*", " and ").replace("+", " or ")
+    return "1" if eval(text, {"__builtins__": {}}, {"A": value == "1"}) else "0"
+
+
+def drive(model, module, pin, output, folder):
+    """The output of one model for each of the four values on its input, after 5 ns each."""
+    iverilog = shutil.which("iverilog")
+    if not iverilog:
+        raise BenchError("Icarus Verilog (iverilog) is not on PATH")
+    steps = "\n".join(f"    {pin} = 1'b{value}; #5 $display(\"{pin}=%b {output}=%b\", {pin}, {output});"
+                      for value in VALUES)
+    bench = folder / "bench.v"
+    bench.write_text("`timescale 1ns / 1ps\n"
+                     "module bench;\n"
+                     f"  reg {pin};\n"
+                     f"  wire {output};\n"
+                     f"  {module} dut (.{pin}({pin}), .{output}({output}));\n"
+                     "  initial begin\n"
+                     f"{steps}\n"
+                     "    $finish;\n"
+                     "  end\n"
+                     "endmodule\n")
+
+    print(f"simulating {model.name} with {pin} = {', '.join(VALUES)}")
+    compiled = subprocess.run([iverilog, "-g2012", "-gspecify", "-o", str(folder / "bench.vvp"),
+                               str(bench), str(model)], capture_output=True, text=True, timeout=60)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed on {model.name}: {compiled.stdout}{compiled.stderr}")
+    run = subprocess.run(["vvp", "-n", str(folder / "bench.vvp")], capture_output=True, text=True,
+                         timeout=60)
+    if run.returncode != 0:
+        raise BenchError(f"vvp failed on {model.name}: {run.stdout}{run.stderr}")
+
+    pattern = re.compile(rf"^{pin}=([01xz]) {output}=([01xz])$")
+    found = [pattern.match(line) for line in run.stdout.splitlines()]
+    seen = {match.group(1): match.group(2) for match in found if match}
+    if list(seen) != list(VALUES):
+        raise BenchError(f"vvp printed {sorted(seen)} for {model.name}, not the four values: {run.stdout}")
+    return seen
+
+
+def wrong(seen, function):
+    """Input values whose output differs from the function, or is not x for x and z."""
+    want = {value: expected(function, value) for value in ("0", "1")}
+    want.update(x="x", z="x")
+    return [f"A={value} gives {seen[value]}, not {want[value]}" for value in VALUES if seen[value] != want[value]]
+
+
+# models that give the wrong value for an input, as listed in signoff/pending
+MISSES = {
+    "gbhv__clkbuf_8": "assign X = A passes a floating A through as z (gridbuffer:view:verilog-buffer-z)",
+    "gbhv__clkbuf_16": "assign X = A passes a floating A through as z (gridbuffer:view:verilog-buffer-z)",
+}
+
+
+def model_cases():
+    names = sorted(path.stem for path in MODELS.glob("*.v"))
+    return [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name]))
+            if name in MISSES else name for name in names]
+
+
+def test_every_liberty_cell_has_a_model():
+    models = sorted(path.stem for path in MODELS.glob("*.v"))
+    assert models, f"no models in {MODELS}"
+    assert models == sorted(library_cells())
+
+
+@pytest.mark.parametrize("name", model_cases())
+def test_model_output_for_0_1_x_and_z(name, tmp_path):
+    model = MODELS / f"{name}.v"
+    module, inputs, outputs = ports(model.read_text())
+    assert module == name
+
+    # compile the supply-only cells alone
+    if not inputs and not outputs:
+        print(f"compiling {model.name}, which has supply ports only")
+        compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "model.vvp"),
+                                   str(model)], capture_output=True, text=True, timeout=60)
+        assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+        return
+
+    assert len(inputs) == 1 and len(outputs) == 1, f"{name}: no bench for inputs {inputs} and outputs {outputs}"
+    function = library_cells()[name].one("pin", outputs[0]).attributes["function"].strip('"')
+    seen = drive(model, module, inputs[0], outputs[0], tmp_path)
+    assert wrong(seen, function) == []
+
+
+# cases written here
+
+def test_ports_are_read():
+    module, inputs, outputs = ports((CASES / "assign_buffer.v").read_text())
+    assert (module, inputs, outputs) == ("gbhv__clkbuf_8", ["A"], ["X"])
+
+
+def test_model_without_a_module_fails():
+    with pytest.raises(BenchError, match="no module header"):
+        ports("// empty\n")
+
+
+def test_pass_through_buffer_is_caught(tmp_path):
+    model = CASES / "assign_buffer.v"
+    seen = drive(model, "gbhv__clkbuf_8", "A", "X", tmp_path)
+    assert seen == {"0": "0", "1": "1", "x": "x", "z": "z"}
+    assert wrong(seen, "A") == ["A=z gives z, not x"]
+
+
+@pytest.mark.parametrize("seen, faults", [
+    ({"0": "1", "1": "0", "x": "x", "z": "x"}, []),
+    ({"0": "0", "1": "0", "x": "x", "z": "x"}, ["A=0 gives 0, not 1"]),
+    ({"0": "1", "1": "0", "x": "1", "z": "0"}, ["A=x gives 1, not x", "A=z gives 0, not x"]),
+])
+def test_inverter_values_are_judged(seen, faults):
+    assert wrong(seen, "!A") == faults
+
+
+def test_garbled_model_fails(tmp_path):
+    with pytest.raises(BenchError, match="iverilog failed on garbled_buffer.v"):
+        drive(CASES / "garbled_buffer.v", "gbhv__clkbuf_8", "A", "X", tmp_path)
+
+
+def test_function_of_another_pin_fails():
+    with pytest.raises(BenchError, match="not a function of A alone"):
+        expected("B", "1")

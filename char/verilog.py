@@ -58,7 +58,13 @@ def model(cell, slew=SLEW_NS, load_index=LOAD_INDEX):
         function = pin.attributes.get("function")
         if function is None:
             raise VerilogError(f"{name}: output {pin.name()} has no function")
-        body.append(f"  assign {pin.name()} = {expression(function)};")
+        text = expression(function)
+        # Write a lone input as a buf gate, which drives x for a floating input where assign passes z
+        alone = re.fullmatch(r"[( ]*([A-Za-z_]\w*)[) ]*", text)
+        if alone:
+            body.append(f"  buf ({pin.name()}, {alone.group(1)});")
+        else:
+            body.append(f"  assign {pin.name()} = {text};")
         for timing in pin.find("timing"):
             related = timing.attributes.get("related_pin")
             if related is None:

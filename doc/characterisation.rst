@@ -393,7 +393,7 @@ The tap and fill cells take no time. The whole characterisation took 175 s, 315 
 Verilog
 -------
 
-Each model in ``verilog/`` has the cell's ports in LEF order, a continuous assignment for the function and a ``specify`` block. The delays in the block are the typical Liberty's ``cell_rise`` and ``cell_fall`` at input transition 0.2 ns and the fourth load of the cell's index (0.02 pF for ``gbhv__inv_1``, 0.08 pF for the other two). The first lines of each file state the point.
+Each model in ``verilog/`` has the cell's ports in LEF order, the function and a ``specify`` block. A buffer's function is a ``buf`` gate and an inverter's a continuous assignment, so both drive x for an input at x or z, as the circuit drives its output whatever the input. ``tests/char/test_verilog_models.py`` simulates every model in Icarus Verilog with 0, 1, x and z on its input. The delays in the block are the typical Liberty's ``cell_rise`` and ``cell_fall`` at input transition 0.2 ns and the fourth load of the cell's index (0.02 pF for ``gbhv__inv_1``, 0.08 pF for the other two). The first lines of each file state the point.
 
 Checks of the figures
 ---------------------

@@ -11,7 +11,7 @@ module gbhv__clkbuf_16 (A, X, VGND, VNB, VPB, VPWR);
   inout VPB;
   inout VPWR;
 
-  assign X = A;
+  buf (X, A);
 
   specify
     (A => X) = (0.2748, 0.3366);

@@ -11,7 +11,7 @@ module gbhv__clkbuf_8 (A, X, VGND, VNB, VPB, VPWR);
   inout VPB;
   inout VPWR;
 
-  assign X = A;
+  buf (X, A);
 
   specify
     (A => X) = (0.3180, 0.3136);

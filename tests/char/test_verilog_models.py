@@ -88,26 +88,17 @@ def wrong(seen, function):
     return [f"A={value} gives {seen[value]}, not {want[value]}" for value in VALUES if seen[value] != want[value]]
 
 
-# models that give the wrong value for an input, as listed in signoff/pending
-MISSES = {
-    "gbhv__clkbuf_8": "assign X = A passes a floating A through as z (gridbuffer:view:verilog-buffer-z)",
-    "gbhv__clkbuf_16": "assign X = A passes a floating A through as z (gridbuffer:view:verilog-buffer-z)",
-}
-
-
-def model_cases():
-    names = sorted(path.stem for path in MODELS.glob("*.v"))
-    return [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name]))
-            if name in MISSES else name for name in names]
+def model_names():
+    return sorted(path.stem for path in MODELS.glob("*.v"))
 
 
 def test_every_liberty_cell_has_a_model():
-    models = sorted(path.stem for path in MODELS.glob("*.v"))
+    models = model_names()
     assert models, f"no models in {MODELS}"
     assert models == sorted(library_cells())
 
 
-@pytest.mark.parametrize("name", model_cases())
+@pytest.mark.parametrize("name", model_names())
 def test_model_output_for_0_1_x_and_z(name, tmp_path):
     model = MODELS / f"{name}.v"
     module, inputs, outputs = ports(model.read_text())

@@ -129,6 +129,16 @@ def test_specify_delays_at_0p2_ns_and_load_index_3():
     assert "input transition of 0.2 ns and a load of 0.08 pF" in text
 
 
+@pytest.mark.parametrize("cell, line", [
+    ("gbhv__clkbuf_8", "  buf (X, A);"),
+    ("gbhv__inv_1", "  assign Y = ~A;"),
+])
+def test_buffer_is_a_buf_gate_and_inverter_an_assign(cell, line):
+    lines = verilog.model(written_cell(saved(cell))).splitlines()
+    assert line in lines
+    assert len([text for text in lines if re.match(r"  (buf|assign) ", text)]) == 1
+
+
 def test_model_fails_without_a_0p2_ns_point():
     with pytest.raises(verilog.VerilogError, match="cell_rise has no index_1 point at 0.2 ns"):
         verilog.model(written_cell(gridded([0.1, 0.25, 0.5])))

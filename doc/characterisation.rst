@@ -84,7 +84,7 @@ Every table is 7 slews by 7 loads. The slews are the same for every cell, and ea
      - 0.008, 0.024, 0.064, 0.16, 0.36, 0.8, 1.6
      - 1.6
 
-At its largest load each cell gives an output transition of about 3 ns at ss (2.3 ns for ``gbhv__clkbuf_8`` and 2.1 ns for ``gbhv__clkbuf_16``), the top of the slew index, so a net that stays within ``max_capacitance`` never drives a table past its range. The points are closer together at the low end, where delay bends against slew and load.
+At its largest load each cell gives an output transition of about 3 ns at ss (2.3 ns for ``gbhv__clkbuf_8`` and 2.1 ns for ``gbhv__clkbuf_16``), the top of the slew index, and with a 3 ns input ``gbhv__inv_1`` and ``gbhv__inv_4`` reach 3.17 and 3.19 ns at ``max_capacitance`` in the ss Liberty, just past the top of the slew index and ``max_transition``. The points are closer together at the low end, where delay bends against slew and load.
 
 The first grid (slews 0.02, 0.05, 0.1, 0.2, 0.5, 1.2 and 3.0 ns, loads 0.001, 0.004, 0.01, 0.02, 0.04, 0.09 and 0.2 pF for ``gbhv__inv_1``) left a wide step between 1.2 and 3.0 ns. The grid above was chosen by simulating each cell again at the geometric midpoints between grid points and comparing the tables' linear interpolation with that run. You can repeat the comparison with these commands, which simulate the midpoints in ``char/midpoints.toml`` and compare each table with them:
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13), row 29 from the cells' wiring resistance (issue 14), rows 30 to 32 from the clock buffers' extracted path, its mismatch and the wiring of clkbuf_16 (issue 15), rows 33 to 36 from the review of the last leaf cells in *Design review of the architecture* (its rows 25 and 26) and the repair issue that followed (issue 22), rows 37 to 39 from the macro's layout (issue 16), row 37 being row 19 of *Design review of the architecture*, and rows 40 to 44 from the input diode and the benches of the specification (issue 17), which also settle rows 6, 10, 15 and 17 of *Design review of the architecture*, and row 45 from the buffers' Verilog models (issue 37). You can repeat the checks named here with ``signoff run signoff/gbhv.toml`` and, for the macro, ``signoff run signoff/clkfan.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
+This table lists the failing cases found in the plan of gridbuffer, with the fix for each case and the check that covers it. Rows 1 to 10 come from *Design review of the architecture*. Rows 11 and 12 come from a second review of the plan (issue 7), and row 13 was found while the first three cells were built. Row 14 comes from the later probes of *Design review of the architecture*, rows 15 and 16 were found while inv_4, clkbuf_8 and the extracted-netlist check were built (issue 3), rows 17 to 19 while the characteriser was built (issue 4), rows 20 to 24 while the platform and the routed block were built (issue 5), rows 25 to 28 come from the probes after the first five cells and the review of the macro plan in *Design review of the architecture*, with the repair issue that followed (issue 13), row 29 from the cells' wiring resistance (issue 14), rows 30 to 32 from the clock buffers' extracted path, its mismatch and the wiring of clkbuf_16 (issue 15), rows 33 to 36 from the review of the last leaf cells in *Design review of the architecture* (its rows 25 and 26) and the repair issue that followed (issue 22), rows 37 to 39 from the macro's layout (issue 16), row 37 being row 19 of *Design review of the architecture*, and rows 40 to 44 from the input diode and the benches of the specification (issue 17), which also settle rows 6, 10, 15 and 17 of *Design review of the architecture*, row 45 from the buffers' Verilog models (issue 37) and row 46 from the documents' corrections (issue 38). You can repeat the checks named here with ``signoff run signoff/gbhv.toml`` and, for the macro, ``signoff run signoff/clkfan.toml``. When a row's test belongs to a part that is not built yet, the last column says so and names that part. Heights (y) are measured from the VGND edge of an unflipped cell, and rows of ``gbhv__abut_array`` are counted from 0 at the bottom. Positions in the array are given as (x, y) in um.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +237,11 @@ This table lists the failing cases found in the plan of gridbuffer, with the fix
      - low
      - Written as ``buf (X, A)``, which drives x.
      - tests/char/test_verilog_models.py
+   * - 46
+     - doc/skew_dcd.rst called the skew target met at ss from one extraction, but another extraction of the same layout exceeded 5 ps there.
+     - low
+     - Listed as a miss, with a ``gridbuffer:target`` row.
+     - signoff/pending, kept by hand.
 
 The split-transistor fault is a fault of the specification rather than a review case. The patch tests/faults/split_hv_transistor.patch moves the thick-oxide edge across the nFET gate of gbhv__inv_1, so part of the device extracts as a thin-oxide transistor, and lvs must fail on it.
 

@@ -24,7 +24,7 @@ VGND           ground     met4   two straps 1 um wide over the height of the row
 
 Each tile drives four outputs. Tile t gives CLKOUT[4t] and CLKOUT[4t+1] from its bottom row (left and right driver) and CLKOUT[4t+2] and CLKOUT[4t+3] from its top row. Tiles 0 and 1 lie below the root tile and tiles 2 and 3 above it.
 
-The load that the benches of the specification put on every output is 100 fF, and the input is a 100 MHz clock with 200 ps edges (signoff/clkfan.limits.toml).
+The load that the benches of the specification put on every output is 100 fF, and the input is a 100 MHz clock with 200 ps edges (signoff/clkfan.limits.toml). The figures of doc/skew_dcd.rst hold for a linear ramp with equal 200 ps edges (20 to 80%) from an ideal source. The distortion follows the rate and shape of the edges at CLK: a gbhv__clkbuf_8 driving CLK gives more than the 8 ps target at sf_025C_3v30, and faster edges, such as those of a gbhv__inv_4 on CLK, take it past the 15 ps limit there.
 
 Building it
 -----------

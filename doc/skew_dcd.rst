@@ -103,12 +103,12 @@ Results
 Run to run
 ----------
 
-Magic's resistance extraction of the cut view numbers the pieces of a net differently from run to run (the VPWR terminal of the same transistor was piece t540 in one run and t549 in another), and signoff's netlist merges resistors and spreads each net's capacitance over its pieces in the order of those names. The two ``.ci/run`` named above, on the same layout, gave netlists with 13,791 and 13,780 wiring resistors. Their figures at the corners differed by up to 0.35 ps (distortion at ss), with the insertion delay, skew and transition at ss within 0.26 ps. Their mismatch samples differed by up to 1.5 ps in one sample, while the 30 samples' means agreed within 0.06 ps and their sigmas within 0.11 ps. Why the samples differ more than the corners was not traced. Every margin to the limits is far wider than these differences.
+Magic's resistance extraction of the cut view numbers the pieces of a net differently from run to run (the VPWR terminal of the same transistor was piece t540 in one run and t549 in another), and signoff's netlist merges resistors and spreads each net's capacitance over its pieces in the order of those names. The two ``.ci/run`` named above, on the same layout, gave netlists with 13,791 and 13,780 wiring resistors. Their figures at the corners differed by up to 0.35 ps (distortion at ss), with the insertion delay, skew and transition at ss within 0.26 ps. Other extractions of the same layout differ more, and on one of them the skew at ss_100C_3v00 exceeded the 5 ps skew target. The two runs' mismatch samples differed by up to 1.5 ps in one sample, while the 30 samples' means agreed within 0.06 ps and their sigmas within 0.11 ps. Why the samples differ more than the corners was not traced. Every margin to the limits is far wider than these differences.
 
 Misses
 ------
 
-No limit of the specification is missed, so no row stands on the pending list. One design target is missed: the skew under mismatch exceeds its target of 5 ps in 27 of the 30 samples, with a mean of 6.04 ps and a worst sample of 8.32 ps, against a limit of 30 ps. No attempt has been made on it. The skew at the corners without mismatch is already 3.5 to 4.2 ps, of which mismatch adds about 2.4 ps on average.
+No limit of the specification is missed. Each missed design target stands on the pending list as a ``gridbuffer:target`` row with its measured value. The skew under mismatch exceeds its target of 5 ps in 27 of the 30 samples, with a mean of 6.04 ps and a worst sample of 8.32 ps, against a limit of 30 ps. No attempt has been made on it. The skew at the corners without mismatch is already 3.5 to 4.2 ps, of which mismatch adds about 2.4 ps on average. The skew target is missed at ss_100C_3v00 on some extractions of the same layout, although the netlist of the run above meets it.
 
 Wires and trunk
 ---------------

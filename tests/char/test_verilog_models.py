@@ -44,11 +44,15 @@ def expected(function, value):
     return "1" if eval(text, {"__builtins__": {}}, {"A": value == "1"}) else "0"
 
 
-def drive(model, module, pin, output, folder):
-    """The output of one model for each of the four values on its input, after 5 ns each."""
+def icarus():
     iverilog = shutil.which("iverilog")
     if not iverilog:
         raise BenchError("Icarus Verilog (iverilog) is not on PATH")
+    return iverilog
+
+
+def drive(model, module, pin, output, folder):
+    """The output of one model for each of the four values on its input, after 5 ns each."""
     steps = "\n".join(f"    {pin} = 1'b{value}; #5 $display(\"{pin}=%b {output}=%b\", {pin}, {output});"
                       for value in VALUES)
     bench = folder / "bench.v"
@@ -64,7 +68,7 @@ def drive(model, module, pin, output, folder):
                      "endmodule\n")
 
     print(f"simulating {model.name} with {pin} = {', '.join(VALUES)}")
-    compiled = subprocess.run([iverilog, "-g2012", "-gspecify", "-o", str(folder / "bench.vvp"),
+    compiled = subprocess.run([icarus(), "-g2012", "-gspecify", "-o", str(folder / "bench.vvp"),
                                str(bench), str(model)], capture_output=True, text=True, timeout=60)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed on {model.name}: {compiled.stdout}{compiled.stderr}")
@@ -107,7 +111,7 @@ def test_model_output_for_0_1_x_and_z(name, tmp_path):
     # compile the supply-only cells alone
     if not inputs and not outputs:
         print(f"compiling {model.name}, which has supply ports only")
-        compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "model.vvp"),
+        compiled = subprocess.run([icarus(), "-g2012", "-gspecify", "-o", str(tmp_path / "model.vvp"),
                                    str(model)], capture_output=True, text=True, timeout=60)
         assert compiled.returncode == 0, compiled.stdout + compiled.stderr
         return

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -15,6 +16,7 @@ CASES = ROOT / "tests" / "cases" / "char" / "verilog"
 VALUES = ("0", "1", "x", "z")
 
 sys.path.insert(0, str(ROOT / "char"))
+import characterise  # noqa: E402
 import liberty  # noqa: E402
 
 
@@ -34,14 +36,6 @@ def ports(text):
     inputs = re.findall(r"^\s*input\s+(\w+)\s*;", text, re.M)
     outputs = re.findall(r"^\s*output\s+(\w+)\s*;", text, re.M)
     return module.group(1), inputs, outputs
-
-
-def expected(function, value):
-    """Liberty function of one input A at 0 or 1."""
-    if not re.fullmatch(r"[A!*+() ]+", function):
-        raise BenchError(f"function {function!r} is not a function of A alone")
-    text = function.replace("!", " not ").replace("*", " and ").replace("+", " or ")
-    return "1" if eval(text, {"__builtins__": {}}, {"A": value == "1"}) else "0"
 
 
 def icarus():
@@ -85,11 +79,11 @@ def drive(model, module, pin, output, folder):
     return seen
 
 
-def wrong(seen, function):
-    """Input values whose output differs from the function, or is not x for x and z."""
-    want = {value: expected(function, value) for value in ("0", "1")}
-    want.update(x="x", z="x")
-    return [f"A={value} gives {seen[value]}, not {want[value]}" for value in VALUES if seen[value] != want[value]]
+def wrong(seen, arc):
+    """Input values whose output differs from the cell's function, or is not x for x and z."""
+    want = {"0": "1" if arc.inverting else "0", "1": "0" if arc.inverting else "1", "x": "x", "z": "x"}
+    return [f"{arc.input}={value} gives {seen[value]}, not {want[value]}"
+            for value in VALUES if seen[value] != want[value]]
 
 
 def model_names():
@@ -118,8 +112,10 @@ def test_model_output_for_0_1_x_and_z(name, tmp_path):
 
     assert len(inputs) == 1 and len(outputs) == 1, f"{name}: no bench for inputs {inputs} and outputs {outputs}"
     function = library_cells()[name].one("pin", outputs[0]).attributes["function"].strip('"')
-    seen = drive(model, module, inputs[0], outputs[0], tmp_path)
-    assert wrong(seen, function) == []
+    arc = characterise.arc_of(SimpleNamespace(name=name, function={outputs[0]: function}))
+    assert (arc.input, arc.output) == (inputs[0], outputs[0])
+    seen = drive(model, module, arc.input, arc.output, tmp_path)
+    assert wrong(seen, arc) == []
 
 
 # cases written here
@@ -138,7 +134,7 @@ def test_pass_through_buffer_is_caught(tmp_path):
     model = CASES / "assign_buffer.v"
     seen = drive(model, "gbhv__clkbuf_8", "A", "X", tmp_path)
     assert seen == {"0": "0", "1": "1", "x": "x", "z": "z"}
-    assert wrong(seen, "A") == ["A=z gives z, not x"]
+    assert wrong(seen, characterise.Arc("A", "X", False)) == ["A=z gives z, not x"]
 
 
 @pytest.mark.parametrize("seen, faults", [
@@ -147,14 +143,12 @@ def test_pass_through_buffer_is_caught(tmp_path):
     ({"0": "1", "1": "0", "x": "1", "z": "0"}, ["A=x gives 1, not x", "A=z gives 0, not x"]),
 ])
 def test_inverter_values_are_judged(seen, faults):
-    assert wrong(seen, "!A") == faults
+    assert wrong(seen, characterise.Arc("A", "Y", True)) == faults
 
 
 def test_garbled_model_fails(tmp_path):
+    text = (CASES / "assign_buffer.v").read_text()
+    garbled = tmp_path / "garbled_buffer.v"
+    garbled.write_text(text.replace("assign X = A;", "assign X = A"))
     with pytest.raises(BenchError, match="iverilog failed on garbled_buffer.v"):
-        drive(CASES / "garbled_buffer.v", "gbhv__clkbuf_8", "A", "X", tmp_path)
-
-
-def test_function_of_another_pin_fails():
-    with pytest.raises(BenchError, match="not a function of A alone"):
-        expected("B", "1")
+        drive(garbled, "gbhv__clkbuf_8", "A", "X", tmp_path)
